@@ -1,0 +1,51 @@
+# spacp build, tests and sign-off
+
+PYTHON ?= python3
+export TMPDIR := /tmp
+export MPLCONFIGDIR ?= /tmp/spacp-matplotlib
+export PDK ?= ihp-sg13g2
+
+TABLES := $(foreach kind,nmos pmos,$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/gmid_$(kind)_$(corner).csv)) \
+	$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/delay_inv_$(corner).csv)
+
+.PHONY: all setup tables seq demo unit signoff test clean
+
+all: tables seq
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+# device tables
+tables: build/tables/.done
+
+build/tables/.done: tools/device_tables.py
+	$(PYTHON) tools/device_tables.py --out build/tables
+	touch $@
+
+# sequencer netlist from RTL
+seq: build/seq/spacp_seq.spice
+
+build/seq/spacp_seq.spice: rtl/spacp_seq.sv flow/synth.ys flow/seq_spice.py
+	mkdir -p build/seq
+	yosys -q -s flow/synth.ys -l build/seq/synth.log
+	$(PYTHON) flow/seq_spice.py build/seq/spacp_seq_synth.v build/seq/spacp_seq.spice
+
+# the main job: the whole macro wakes and locks at tt
+demo: setup seq
+	signoff sim signoff/spacp.toml lock --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/spacp.sim.lock/spec/lock doc/lock_tt.png
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup all
+	signoff run signoff/spacp.toml
+
+test: setup all unit signoff
+
+clean:
+	rm -rf build

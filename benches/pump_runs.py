@@ -1,0 +1,88 @@
+"""Runs of the analog core at a fixed phase error, from filter nodes preset to a chosen vctrl.
+
+The charge per cycle is read from an ammeter between the pump output and the filter, because C1 and C2
+move by 10% at the corners and their voltages would misstate it.
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, charge, read_wrdata
+
+FREF = 156.25e6
+PERIOD = 1 / FREF
+FIRST_EDGE = 2e-9
+ENABLE_AT = FIRST_EDGE + 0.6 * PERIOD
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def deck(vdda, vddd, vctrl, phase, cycles, data):
+    """A transient of the core with fb lagging ref by phase (s), ending after the given cycles."""
+    stop = FIRST_EDGE + (cycles + 1.5) * PERIOD
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return f"""* spacp core at a fixed phase error
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/cells/spacp_core.spice"
+
+vdda vdda 0 {vdda}
+vddd vddd 0 {vddd}
+vdrive vdrive 0 {vddd}
+vsupply vsupply 0 {vdda}
+
+bbias vsupply ibias i = 10u*tanh(max(v(vsupply) - v(ibias), 0)/0.05)
+rbias vsupply ibias 1meg
+cbias ibias 0 0.5p
+
+vrefin refin 0 pulse(0 {vddd} {FIRST_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+xrefdrive ref refin vdrive 0 sg13g2_buf_2
+vfbin fbin 0 pulse(0 {vddd} {FIRST_EDGE + phase} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+xfbdrive fb fbin vdrive 0 sg13g2_buf_2
+
+* enables held as at lock; the detector is released after the first ref edge
+vpfden pfd_en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {vddd})
+vbiasen bias_en 0 {vddd}
+vkick bias_kick 0 0
+vbufen buf_en 0 {vddd}
+vpreset preset_en 0 0
+
+xcore ref fb pfd_en bias_en bias_kick buf_en preset_en ibias vcp vctrl vdda vddd 0 spacp_core
+vsense vcp vctrl 0
+cvco vctrl 0 200f
+
+.ic v(vctrl)={vctrl} v(xcore.vc1)={vctrl}
+.tran 5p {stop}
+.control
+save v(vctrl) i(vsense) v(xcore.xcp.dump)
+run
+wrdata {data} v(vctrl) i(vsense) v(xcore.xcp.dump)
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder; any ngspice error raises MeasureError."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
+    if done.returncode or bad:
+        raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return log
+
+
+def cycle_charges(folder, name, vdda, vddd, vctrl, phase, cycles):
+    """Charge into the filter in each whole reference cycle, each window centred between ref edges."""
+    data = f"{name}.txt"
+    simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data))
+    time, (volts, current, dump) = read_wrdata(Path(folder) / data, 3)
+    edges = FIRST_EDGE + PERIOD * np.arange(1, cycles + 1)
+    charges = np.array([charge(time, current, edge - PERIOD / 2, edge + PERIOD / 2) for edge in edges])
+    return charges, time, volts, dump

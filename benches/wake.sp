@@ -1,0 +1,72 @@
+spacp wake: control node against the preset voltage 200 ns after power-down is released
+.include ../cells/spacp.spice
+
+.param fref=156.25e6
+.param tpd=10n
+.param vstart=0
+.param traise=10u
+.param tfall2=10u
+.param tstop=310n
+
+* supplies, with the bench drivers and the bias source on their own
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vdrive vdrive 0 {vddd}
+vsupply vsupply 0 {vdd}
+
+* bias input, 10 uA limited by its supply
+bbias vsupply ibias i = 10u*tanh(max(v(vsupply) - v(ibias), 0)/0.05)
+rbias vsupply ibias 1meg
+cbias ibias 0 0.5p
+
+* reference, and fb lagging by 2 ns so that only the up side steers after release
+vrefin refin 0 pulse(0 {vddd} 1n 50p 50p {0.5/fref - 50p} {1/fref})
+xrefdrive ref refin vdrive 0 sg13g2_buf_2
+vfbin fbin 0 pulse(0 {vddd} 3n 50p 50p {0.5/fref - 50p} {1/fref})
+xfbdrive fb fbin vdrive 0 sg13g2_buf_2
+vpdin pdin 0 pwl(0 {vddd} {tpd} {vddd} {tpd + 50p} 0 {traise} 0 {traise + 50p} {vddd} {tfall2} {vddd} {tfall2 + 50p} 0)
+xpddrive pd pdin vdrive 0 sg13g2_buf_2
+
+xdut ref fb pd ibias vctrl ready vdda vddd 0 spacp
+cvco vctrl 0 200f
+cready ready 0 5f
+
+.ic v(vctrl)={vstart} v(xdut.xcore.vc1)={vstart}
+.tran 10p {tstop}
+
+.control
+save v(vctrl) v(ready)
+
+* filter nodes from vss, then from vdda
+alterparam vstart = 0
+reset
+run
+meas tran early find v(vctrl) at=210n
+meas tran settled find v(vctrl) at=305n
+let error_mv = abs(early - settled)*1e3
+print error_mv
+let preset_ratio = settled/@vdda[dc]
+print preset_ratio
+
+let top = @vdda[dc]
+alterparam vstart = $&top
+reset
+run
+meas tran early find v(vctrl) at=210n
+meas tran settled find v(vctrl) at=305n
+let error_mv = abs(early - settled)*1e3
+print error_mv
+
+* power-down raised while only the up side steers, then a second wake
+alterparam vstart = 0.55
+alterparam traise = 328.4n
+alterparam tfall2 = 440n
+alterparam tstop = 740n
+reset
+run
+meas tran early find v(vctrl) at=640n
+meas tran settled find v(vctrl) at=735n
+let error_mv = abs(early - settled)*1e3
+print error_mv
+.endc
+.end
