@@ -29,10 +29,12 @@ build/tables/.done: tools/device_tables.py
 # sequencer netlist from RTL
 seq: build/seq/spacp_seq.spice
 
-build/seq/spacp_seq.spice: rtl/spacp_seq.sv flow/synth.ys flow/seq_spice.py
+build/seq/spacp_seq.json: rtl/spacp_seq.sv flow/synth.tcl
 	mkdir -p build/seq
-	yosys -q -s flow/synth.ys -l build/seq/synth.log
-	$(PYTHON) flow/seq_spice.py build/seq/spacp_seq_synth.v build/seq/spacp_seq.spice
+	SEQ_JSON=$@ yosys -q -c flow/synth.tcl -l build/seq/synth.log
+
+build/seq/spacp_seq.spice: build/seq/spacp_seq.json flow/seq_spice.py
+	$(PYTHON) flow/seq_spice.py $< $@
 
 # the main job: the whole macro wakes and locks at tt
 demo: setup seq

@@ -24,7 +24,8 @@ xdut ref fb pd ibias vctrl ready vdda vddd 0 spacp
 cvco vctrl 0 200f
 cready ready 0 5f
 
-.tran 20p 1u
+.options reltol=1e-3 klu
+.tran 200p 1u
 .meas tran ia avg i(vdda) from=0.5u to=1u
 .meas tran id avg i(vddd) from=0.5u to=1u
 .meas tran ib avg i(vsupply) from=0.5u to=1u

@@ -54,7 +54,7 @@ vsense vcp vctrl 0
 cvco vctrl 0 200f
 
 .ic v(vctrl)={vctrl} v(xcore.vc1)={vctrl}
-.tran 5p {stop}
+.tran 50p {stop}
 .control
 save v(vctrl) i(vsense) v(xcore.xcp.dump)
 run

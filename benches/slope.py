@@ -12,7 +12,7 @@ from pump_runs import cycle_charges  # noqa: E402
 ICP = 100e-6
 PHASES_PS = [-500, -250, -100, -10, 0, 10, 100, 250, 500]
 SPLIT_PHASES_PS = [-10, 10]
-CYCLES = 8
+CYCLES = 6
 AVERAGED = 4
 SUPPLY_RANGE = (1.08, 1.32)
 

@@ -1,0 +1,48 @@
+* spacp up/down current mismatch, steering held, vctrl 0.4 to 0.7 V
+
+.include ../cells/spacp_cp.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vss vss 0 0
+vsupply vsupply 0 {vdd}
+
+* bias input, 10 uA limited by its supply
+bbias vsupply ibias i = 10u*tanh(max(v(vsupply) - v(ibias), 0)/0.05)
+rbias vsupply ibias 1meg
+cbias ibias 0 0.5p
+
+* enables and steering, from vddd
+vbias_en bias_en 0 {vddd}
+vbias_kick bias_kick 0 0
+vbuf_en buf_en 0 {vddd}
+vup up 0 {vdd}
+vdn dn 0 0
+
+* forced control node
+vforce vctrl 0 0.55
+
+xbias ibias bias_en bias_kick iref_p iref_n vcasp vcasn ibuf_p ibuf_n vdda vss spacp_bias
+xcp up dn vctrl iref_p iref_n vcasp vcasn ibuf_p ibuf_n buf_en vdda vss spacp_cp
+
+.control
+* up side alone, then down side alone
+dc vforce 0.4 0.7 0.025
+let iup = i(vforce)
+let vhigh = v(vdda)[0]
+alter vup dc=0
+alter vdn dc=$&vhigh
+dc vforce 0.4 0.7 0.025
+let idn = -i(vforce)
+let mismatch = 100 * (dc1.iup - idn) / ((dc1.iup + idn) / 2)
+let high = vecmax(mismatch)
+let low = vecmin(mismatch)
+if abs(high) >= abs(low)
+  echo "mismatch_pct = $&high"
+else
+  echo "mismatch_pct = $&low"
+end
+.endc
+
+.end

@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each note is a failure met while the blocks were designed, with its cause and the fix. Figures come from
+hand runs of the block in question at the corner named, unless a sign-off bench is named.
+
+Detector
+--------
+
+Reset delay from gates alone
+   A reset path of plain gates spreads about 2.4 times from the fast to the slow corner. The first detector
+   gave an overlap of 147 ps at ff_cold and 353 ps at ss_hot, outside 110 to 250 ps. We now take the reset
+   from the flip-flop's internal node and put part of the delay in an rppd resistor into the reset gate's
+   input capacitance, which spreads about 1.4 times.
+
+RC delay with a MIM capacitor
+   A cap_cmim behind 1.2 kOhm on the flip-flop node loaded it, so the up edge slowed to 71 ps at ff_cold and
+   the overlap grew to 605 ps at the slow corner. The resistor now drives gate capacitance only.
+
+Sequencer
+---------
+
+Undriven outputs in synthesis
+   Yosys's check could not see the kit cells' pin directions. The Liberty file is now read first with
+   ``read_liberty -lib``.
+
+One reset gate per flip-flop
+   abc left twelve copies of the reset gate. ``opt_merge -share_all`` after mapping shares them.
+
+Binary counter too large
+   A 6-bit binary step counter came to 42 cells. A 6-bit XNOR shift register with sticky first-match
+   decodes does the same in 26.
+
+Pump and bias
+-------------
+
+Bias input switch without gate drive
+   The power-down switch sat between the ibias pin and its diode, so its gate drive was vdda less 0.55 V and
+   body effect. At ss_hot the pin rose to 1.28 V and Icp fell by 14%. The switch now sits under the
+   diode's source, and a pass gate joins the mirror gates to the pin.
+
+Reference cascode unlike the output cascodes
+   The reference cascode had narrower fingers than the output cascodes, and the current devices sat in
+   triode, so the reference and output source nodes differed by 22 mV at tt (17% mismatch). The reference
+   cascode is now one finger of the steering cascodes, and the replica sets about 0.2 V across the current
+   devices.
+
+Output resistance of short cascodes
+   NMOS cascodes at L 0.2 um gave a mismatch slope of 1.3% over vctrl 0.4 to 0.7 V through DIBL, and 4.5% at
+   ss_cold with L 0.3 um. They are now L 0.4 um.
+
+Cascode bias pulled by gate charge
+   Each cycle both cascodes of a side switch once. The first cascodes drew about 37 uA on average from a
+   40 uA replica, so vcasp rose by 78 mV, the PMOS current device fell to 0.1 V and the charge mismatch
+   reached 5.9% at tt. The cascodes are now smaller, the replicas run at 80 uA and each bias net has 4.5 pF
+   of cap_cmim. About 24 mV of shift remains.
+
+Buffer, filter and preset
+-------------------------
+
+Folded branch out of saturation
+   With 16 um top devices and sinks, the buffer's folded branch was 29 to 157 mV out of saturation at ss_hot
+   and ff_hot. The tops and cascodes are now 48 um, the NMOS cascodes 16 um, and the PMOS reference
+   resistor drop was cut from 0.2 to 0.16 V.
+
+Dump error with single-side steering
+   With 25 uA tails and narrow pairs, dump sat 46 mV from vctrl on average (61 mV peak) at ss_hot, vctrl
+   0.7 V, with fb leading by 500 ps every cycle. Wider pairs (gm/ID 19 at 105 C) and 30 uA tails bring it
+   to 20 to 30 mV.
+
+Buffer leakage in power-down
+   Pulling the cascode mirror node to vdda put the whole supply across the off long-channel NMOS cascode and
+   sink, with no short device in that path, so the buffer took 0.27 uA at ff_hot. A shared L 0.13 um switch
+   under the sinks brings it to 0.062 uA.
+
+Wide single fingers
+   A 32 um single-finger PMOS reads about 0.1 V more threshold in the kit's model than the same width in
+   fingers. Buffer devices use fingers of 8 um or less.
+
+Preset ratio
+   The vctrl divider's PMOS switch was 3 um wide, about 1.6 kOhm, and the preset ratio came out at 0.41. It
+   is now 32 um.
+
+Preset leakage
+   The preset took 210 nA from vdda at ff_hot when off. Smaller driver inverters and a wider C1-path NMOS,
+   whose leakage balances the PMOS's, bring it to 174 nA, with a net leakage into the filter of -28 to
+   +31 nA over vctrl 0.4 to 0.7 V.
+
+Simulator traps
+---------------
+
+Initial conditions on MIM nodes
+   ``.ic`` with ``uic`` is lost on a cap_cmim node, because the kit's capacitor sits behind an internal
+   55 mOhm resistor. The benches use ``.ic`` without ``uic``.

@@ -1,0 +1,68 @@
+# spacp
+
+spacp is the phase detector, charge pump and loop filter hard macro of the 10 GHz clock-multiplying PLL in a
+156.25 MHz optical-link chip, on IHP SG13G2 with the 1.2 V MOS devices only. The loop multiplies by 64 with a
+VCO gain of 500 MHz/V, a pump current of 100 uA and a fixed filter of 8 kOhm, 80 pF and 5 pF. Its main figure
+is the ripple on the control node at lock, because that ripple sets the reference spur. The macro powers down
+and wakes on its own sequence.
+
+```
+make demo    # the whole macro wakes from power-down and locks a bench VCO at tt; writes doc/lock_tt.png
+make test    # builds everything from source, runs the unit tests and the whole sign-off
+```
+
+Both commands install the Python packages they need (requirements.txt) on a fresh machine. They use ngspice,
+Yosys, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the
+project needs and does not contain. The last line that `signoff run` prints is its verdict, and only
+SIGNOFF PASS is signed off. While a row of `signoff/pending` is open, the verdict is SIGNOFF OPEN.
+
+## Design
+
+Each side of the pump is a long-channel current device whose drain is shared by two cascodes. The current is
+steered at the cascode gates, so the switches only ever touch cascode gates and never the output. The output
+cascodes drive vctrl and the idle cascodes drive the dump node, which a folded-cascode unity-gain buffer with
+NMOS and PMOS input pairs holds at vctrl. Both cascodes of a side then see the same drain voltage, and no
+charge is shared at a steering edge.
+
+```
+               vddd            vdda
+  ref --> [input gates] ---> +-----------+  up   +------------------------+  vctrl
+  fb  --> [input gates] ---> | spacp_pfd |------>|       spacp_pump       |---------+--> to VCO
+              ^              +-----------+  dn   | current devices, their |<-+      |
+              | pfd_en            ^ pfd_en       | references, cascodes,  |  |dump  |
+  pd ---> +-----------+           |              | gate drivers           |  |  +----------+
+          | spacp_seq |-----------+              +------------------------+  |  | spacp_lf |
+  ready <-|  (logic)  |-- bias_en, bias_kick --> +------------+  +-----------+ |  | R C1 C2  |
+          +-----------+-- buf_en -------------> | spacp_bias |->| spacp_buf |-+  +----------+
+                |                                +------------+  +-----------+      | vc1
+                |                                      ^ ibias         ^ vctrl      |
+                +-------- preset_en -----------> +--------------+ <------------------+
+                                                 | spacp_preset | ----> vctrl
+                                                 +--------------+
+```
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| ref | in | vddd | reference clock, 156.25 MHz |
+| fb | in | vddd | divided VCO clock |
+| pd | in | vddd | power-down, active high, asynchronous |
+| ibias | in | vdda | 10 uA bias current, opened inside the macro in power-down |
+| vctrl | out | vdda | control voltage, the C2 node of the filter |
+| ready | out | vddd | high once the loop is released |
+| vdda, vddd, vss | supply | | 1.08 to 1.32 V each, one common ground |
+
+## Results
+
+RESULTS_TABLE
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block; spacp_cp, spacp_core and spacp are the levels above |
+| rtl/, flow/ | the sequencer and its synthesis to kit cells |
+| benches/ | ngspice decks and the measurement scripts of the sign-off benches |
+| tools/ | gm/ID and delay tables of the kit devices (generated, with their generator), plots |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| tests/ | unit tests of the measurement code |
+| doc/ | design review table, design notes and run times |
