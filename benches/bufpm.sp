@@ -33,5 +33,7 @@ meas ac loop_deg_ugf find loop_deg at=ugf_hz
 let pm_deg = 180 + loop_deg_ugf
 let ugf_mhz = ugf_hz/1e6
 print pm_deg ugf_mhz
+* quit, or batch mode runs the analysis a second time
+quit
 .endc
 .end

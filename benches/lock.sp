@@ -51,5 +51,7 @@ cready ready 0 5f
 save v(ref) v(fb) v(vctrl) v(ready) i(vdda) i(vddd) i(vsupply)
 run
 wrdata lock.txt v(ref) v(fb) v(vctrl)
+* quit, or batch mode runs the analysis a second time
+quit
 .endc
 .end

@@ -43,6 +43,8 @@ if abs(high) >= abs(low)
 else
   echo "mismatch_pct = $&low"
 end
+* quit, or batch mode runs the analysis a second time
+quit
 .endc
 
 .end

@@ -36,5 +36,7 @@ cready ready 0 5f
 .control
 save i(vdda) i(vddd) i(vsupply)
 run
+* quit, or batch mode runs the analysis a second time
+quit
 .endc
 .end

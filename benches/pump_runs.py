@@ -59,6 +59,7 @@ cvco vctrl 0 200f
 save v(vctrl) i(vsense) v(xcore.xcp.dump)
 run
 wrdata {data} v(vctrl) i(vsense) v(xcore.xcp.dump)
+quit
 .endc
 .end
 """

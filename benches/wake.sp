@@ -66,9 +66,14 @@ alterparam tfall2 = 440n
 alterparam tstop = 740n
 reset
 run
+meas tran release when v(ready)=0.5 rise=1
+let release_ns = release*1e9
+print release_ns
 meas tran early find v(vctrl) at=640n
 meas tran settled find v(vctrl) at=735n
 let error_mv = abs(early - settled)*1e3
 print error_mv
+* quit, or batch mode runs the analysis a second time
+quit
 .endc
 .end

@@ -17,8 +17,9 @@ xkc4 kick kick_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.1u p
 * ibias input
 * The enable switch sits under the diode, where it has full gate drive, and the
 * pass gate only joins the mirror gates to the pin.
-* gm/ID 6 at L 11u, 0.3 % sigma per precision copy
-xndio ibias nbias nbias_s vss sg13_lv_nmos w=6u l=11u as=1.8p ad=1.8p ps=6.6u pd=6.6u
+* gm/ID 6 at L 5.5u, 0.6 % sigma per copy. The gate area is kept small, so nbias
+* settles in about 20 ns from bias_en.
+xndio ibias nbias nbias_s vss sg13_lv_nmos w=3u l=5.5u as=0.9p ad=0.9p ps=3.6u pd=3.6u
 * switches sized for a few mV at their branch current
 xndw nbias_s en vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
 xngn ibias en nbias vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
@@ -26,22 +27,22 @@ xngp ibias en_n nbias vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=
 xnpd nbias en_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.1u pd=1.1u
 
 * NMOS sinks
-xsrp iref_p nbias sink_rp vss sg13_lv_nmos w=6u l=11u as=1.8p ad=1.8p ps=6.6u pd=6.6u
+xsrp iref_p nbias sink_rp vss sg13_lv_nmos w=3u l=5.5u as=0.9p ad=0.9p ps=3.6u pd=3.6u
 xwrp sink_rp en vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
-xsbn ibuf_n nbias sink_bn vss sg13_lv_nmos w=6u l=11u as=1.8p ad=1.8p ps=6.6u pd=6.6u
+xsbn ibuf_n nbias sink_bn vss sg13_lv_nmos w=3u l=5.5u as=0.9p ad=0.9p ps=3.6u pd=3.6u
 xwbn sink_bn en vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
-xspf pbias nbias sink_pf vss sg13_lv_nmos w=6u l=11u as=1.8p ad=1.8p ps=6.6u pd=6.6u
+xspf pbias nbias sink_pf vss sg13_lv_nmos w=3u l=5.5u as=0.9p ad=0.9p ps=3.6u pd=3.6u
 xwpf sink_pf en vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
-* 80 uA for the cascode bias, no precision needed
+* about 70 uA for the cascode bias, no precision needed
 xscp vcasp nbias sink_cp vss sg13_lv_nmos w=9.2u l=2u as=2.76p ad=2.76p ps=9.8u pd=9.8u
 xwcp sink_cp en vss vss sg13_lv_nmos w=32u l=0.13u as=9.6p ad=9.6p ps=32.6u pd=32.6u
 
 * PMOS sources
-* gm/ID 6 at L 6u, 0.15 % sigma
-xpdio pbias pbias src_pd vdda sg13_lv_pmos w=16u l=6u as=4.8p ad=4.8p ps=16.6u pd=16.6u
+* gm/ID 6 at L 3u, 0.3 % sigma
+xpdio pbias pbias src_pd vdda sg13_lv_pmos w=8u l=3u as=2.4p ad=2.4p ps=8.6u pd=8.6u
 xpdw src_pd en_n vdda vdda sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=8.6u pd=8.6u
 xppu pbias en vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.1u pd=1.1u
-xsbp ibuf_p pbias src_bp vdda sg13_lv_pmos w=16u l=6u as=4.8p ad=4.8p ps=16.6u pd=16.6u
+xsbp ibuf_p pbias src_bp vdda sg13_lv_pmos w=8u l=3u as=2.4p ad=2.4p ps=8.6u pd=8.6u
 xwbp src_bp en_n vdda vdda sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=8.6u pd=8.6u
 xscn vcasn pbias src_cn vdda sg13_lv_pmos w=21u l=1u as=6.3p ad=6.3p ps=21.6u pd=21.6u
 xwcn src_cn en_n vdda vdda sg13_lv_pmos w=64u l=0.13u as=19.2p ad=19.2p ps=64.6u pd=64.6u
@@ -51,7 +52,7 @@ xwcn src_cn en_n vdda vdda sg13_lv_pmos w=64u l=0.13u as=19.2p ad=19.2p ps=64.6u
 * sets 0.25 to 0.35 V across the current devices (0.45 V at ff_hot). It is narrower than
 * a 0.2 V drop needs, because the current then moved 1 % over vctrl at ss_hot.
 * Each cycle both steering cascodes turn on and dump their gate charge into vcasp,
-* so the replica runs at 80 uA and carries 4.5 pF.
+* so the replica runs at about 70 uA and carries 4.5 pF.
 xrp1 rep_p vcasp vdda vdda sg13_lv_pmos w=10u l=2u as=3p ad=3p ps=10.6u pd=10.6u
 xrp2 vcasp vcasp rep_p vdda sg13_lv_pmos w=12.8u l=0.2u ng=8 as=3.84p ad=3.84p ps=17.6u pd=17.6u
 xcpu vcasp en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=1.6u pd=1.6u
@@ -82,22 +83,39 @@ xcpyw iref_n en cpy_d vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8
 xrppu iref_p en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=1.6u pd=1.6u
 xrnpd iref_n en_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=1.6u pd=1.6u
 
+* cascode bias kick
+* While bias_kick is high, vcasp is pulled low and vcasn high. Left to slew at 70 uA on
+* 4.5 pF, they held the reference cascodes off and both mirror gates overshot.
+* Each pull is a stack of two, to keep their leakage out of the power-down budget.
+xkcp1 vcasp kick kick_cp vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=2.6u pd=2.6u
+xkcp2 kick_cp kick vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=2.6u pd=2.6u
+xkcn1 vcasn kick_n kick_cn vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
+xkcn2 kick_cn kick_n vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
+
 * PMOS mirror kick
-* While bias_kick is high, a shorter diode at about the reference's gm/ID and ten times
-* its current is joined to iref_p, so the large gate net lands near its final voltage instead
-* of slewing from 10 uA. The NMOS kick below works the same way on iref_n.
-xkpd kick_pre_p kick_pre_p vdda vdda sg13_lv_pmos w=80u l=1u ng=10 as=24p ad=24p ps=86u pd=86u
+* While bias_kick is high, a short diode near the reference's current density and twenty
+* times its current is joined to iref_p, so the large gate net lands near its final
+* voltage instead of slewing from 10 uA. The NMOS kick below works the same way on iref_n.
+xkpd kick_pre_p kick_pre_p vdda vdda sg13_lv_pmos w=128u l=1u ng=16 as=38.4p ad=38.4p ps=137.6u pd=137.6u
 xkpu kick_pre_p kick vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.1u pd=1.1u
-xkps kick_pre_p nbias sink_kp vss sg13_lv_nmos w=11.6u l=2u as=3.48p ad=3.48p ps=12.2u pd=12.2u
-xkpw sink_kp kick vss vss sg13_lv_nmos w=40u l=0.13u as=12p ad=12p ps=40.6u pd=40.6u
+xkps sink_kp nbias vss vss sg13_lv_nmos w=11.6u l=1u as=3.48p ad=3.48p ps=12.2u pd=12.2u
+xkpw kick_pre_p kick sink_kp vss sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=8.6u pd=8.6u
 xkpt1 iref_p kick kick_pre_p vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
 xkpt2 iref_p kick_n kick_pre_p vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
 
 * NMOS mirror kick
-xknd kick_pre_n kick_pre_n vss vss sg13_lv_nmos w=35u l=2u ng=5 as=10.5p ad=10.5p ps=38u pd=38u
+* Its current comes from nbias through a mirror of its own. Fed from pbias, it started
+* only once pbias had settled, too late for the kick window. The kick switches sit on the
+* drain side, because on the source side their turn-off lifted nbias by 50 mV through the
+* gate-source capacitance of xkps and xkms.
+xkms sink_km nbias vss vss sg13_lv_nmos w=11.6u l=1u as=3.48p ad=3.48p ps=12.2u pd=12.2u
+xkmw kick_mid kick sink_km vss sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=8.6u pd=8.6u
+xkmd kick_mid kick_mid vdda vdda sg13_lv_pmos w=40u l=0.5u ng=5 as=12p ad=12p ps=43u pd=43u
+xkmu kick_mid kick vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.1u pd=1.1u
+xknd kick_pre_n kick_pre_n vss vss sg13_lv_nmos w=80u l=2u ng=10 as=24p ad=24p ps=86u pd=86u
 xknp kick_pre_n kick_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.1u pd=1.1u
-xkns kick_pre_n pbias src_kn vdda sg13_lv_pmos w=26u l=1u as=7.8p ad=7.8p ps=26.6u pd=26.6u
-xknw src_kn kick_n vdda vdda sg13_lv_pmos w=80u l=0.13u as=24p ad=24p ps=80.6u pd=80.6u
+xkns kick_pre_n kick_mid src_kn vdda sg13_lv_pmos w=40u l=0.5u ng=5 as=12p ad=12p ps=43u pd=43u
+xknw src_kn kick_n vdda vdda sg13_lv_pmos w=40u l=0.13u as=12p ad=12p ps=40.6u pd=40.6u
 xknt1 iref_n kick kick_pre_n vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
 xknt2 iref_n kick_n kick_pre_n vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
 

@@ -55,6 +55,34 @@ Cascode bias pulled by gate charge
    reached 5.9% at tt. The cascodes are now smaller, the replicas run at 80 uA and each bias net has 4.5 pF
    of cap_cmim. About 24 mV of shift remains.
 
+Dead zone from a body-tied pull-up
+   The NMOS cascode gate pull-ups had their well at vdda, so body effect held them off and the down side had
+   a dead zone up to 500 ps of pulse width. Their well is now at vcasn, with an NMOS assist driven one stage
+   later.
+
+Slow steering
+   Drivers too weak for about 100 fF of cascode gate, behind long inverter chains, swallowed short pulses
+   (both sides dead up to 300 ps at tt). Smaller cascodes, strong on-devices and two to three stages bring
+   full steering down to about 150 ps. Cascodes cut to L 0.13 and 0.2 um for speed gave 4.6% mismatch at
+   ss_cold and were put back to 0.2 and 0.4 um.
+
+Bias copies at different drain voltages
+   The 10 uA copies for the two mirrors ran with drains 0.2 to 0.4 V apart, which gave a systematic mismatch
+   of about 2%, of opposite sign at ss_hot and ff_hot. The NMOS reference current is now copied from the
+   pump's own PMOS reference, behind the same cascode.
+
+Temperature drift of a triode replica
+   The vcasn replica's triode foot moved from 0.14 V at ss_cold to 0.41 V at ff_hot, the wrong way. An rppd
+   foot holds it at 0.29 to 0.31 V at every corner.
+
+Worst point switching sides
+   The mismatch bench reports, for each sample, the signed mismatch at the end of the vctrl range where it
+   is largest. With the 1.2 to 1.7% tilt over vctrl centred on zero, that end changed from sample to sample,
+   so the figures split into two clusters and their sigma rose to 2.0 to 2.5%, past the limit on mean plus
+   3 sigma. The NMOS reference copy is now set 1.6% low, so that the worst point of every sample stays at
+   vctrl 0.4 V. Note that this trades a larger systematic error at that end for a single-sided spread. The
+   cause, a current device near the edge of triode behind a cascode with a gain of about 20, is still there.
+
 Buffer, filter and preset
 -------------------------
 
@@ -88,6 +116,10 @@ Preset leakage
 
 Simulator traps
 ---------------
+
+Analysis run twice
+   A deck with a ``.tran`` line and a control block that runs it is simulated twice in ngspice's batch mode,
+   and the second run's ``.meas`` parameters fail. Every deck now ends its control block with ``quit``.
 
 Initial conditions on MIM nodes
    ``.ic`` with ``uic`` is lost on a cap_cmim node, because the kit's capacitor sits behind an internal
