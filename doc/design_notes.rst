@@ -17,6 +17,22 @@ RC delay with a MIM capacitor
    A cap_cmim behind 1.2 kOhm on the flip-flop node loaded it, so the up edge slowed to 71 ps at ff_cold and
    the overlap grew to 605 ps at the slow corner. The resistor now drives gate capacitance only.
 
+Gain error near zero phase error
+   The first detector's gain within +-20 ps of zero was 1.06 to 1.12 at tt. Two causes acted together. The
+   reset resistor hung on the flip-flop output node itself, and both input gates sat on one weakly driven
+   pfd_en line, where the first input's edge delayed the other by about 1 ps in 20. The reset is now taken
+   two stages later, and each input gate has its own enable buffer. The gain is 1.009 to 1.015, and 1.025
+   at ff_hot.
+
+Longer first pulse after enable
+   A series node inside the reset gate was left at another charge after power-down, so the first pulse
+   after enable was 20 ps longer at ss_cold. The enable now acts in the reset taps and not in the reset
+   gate, and the first and later pulses agree within 0.6 ps.
+
+Overlap depending on the last input
+   With a single series stack in the reset gate the overlap was 101.8 or 113.9 ps at ff_cold, depending on
+   which input arrived last. The gate now has two stacks wired in opposite order.
+
 Sequencer
 ---------
 

@@ -94,3 +94,26 @@ plan added the cases R1 to R3.
      - minor
      - Bench drivers have their own supply source, and only the macro's pins are measured.
      - ``pdown``.
+   * - R1
+     - With the bias input kept flowing in power-down, 10 uA runs through the macro at ff_hot, more than
+       five times the 2 uA limit, while a bench that adds only vdda and vddd reads about 1.4 uA.
+     - serious
+     - ``spacp_bias`` opens the ibias path in power-down (a switch under the input diode's source) and
+       closes it with bias_en. Every bench feeds ibias from a source limited by its own supply, and the
+       pin's current is part of the power-down figure.
+     - ``pdown`` at ff_hot, which prints the pin's current apart (0.05 uA).
+   * - R2
+     - Switching two cascode gates of about 100 fF each cycle draws about 16 uA on average from a 10 uA
+       replica, so the cascode bias moves by tens of mV while a static mismatch bench sees none of it.
+     - serious
+     - Replicas at 80 uA with 4.5 pF of cap_cmim on each bias net and smaller cascodes. A shift of 30 to
+       55 mV under switching remains (hand runs at tt and ss_hot).
+     - ``slope`` and ``ripple``, which switch at 156.25 MHz. Open as a listed item until the bias holds.
+   * - R3
+     - At ss_hot, 1.08 V, vctrl 0.7 V and fb leading by 500 ps, a 10 uA tail cannot absorb the idle
+       source's 7.8 uA average plus 4% mismatch, so dump drifts until the PMOS stack leaves saturation.
+     - serious
+     - Tails and folded branches of 30 uA, and wider input pairs. Hand runs at ss_hot and vctrl 0.7 V hold
+       dump within 20 to 30 mV of vctrl on average with 4 uA of added mismatch.
+     - ``slope`` at +-500 ps at every corner. The longer run with 4% mismatch of either sign is a listed
+       item (dump_lead_case).
