@@ -6,10 +6,14 @@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* bench bias current with its source impedance
-Iibias vdda ibias 10u
-Ribias ibias 0 1meg
-Cibias ibias 0 0.5p
+vsupply vsupply 0 {vdd}
+* bias input: the chip's 10 uA at 0.5 V, with 1 MOhm and 0.5 pF of output impedance to vss, fed
+* from its own supply so that it stops when the macro opens the pin; vbias_pin reads the current
+* into the macro
+bbias vsupply ibias_source i = 10.5u*tanh(max(v(vsupply) - v(ibias_source), 0)/0.05)
+rbias ibias_source 0 1meg
+cbias ibias_source 0 0.5p
+vbias_pin ibias_source ibias 0
 Xbias ibias vddd 0 iref_p iref_n vcasp vcasn ibuf_p ibuf_n vdda 0 spacp_bias
 
 * Both pump sides idle (up and dn low), so the dump node carries the idle cascode drains of both sides.

@@ -8,10 +8,13 @@ vddd vddd 0 {vddd}
 vss vss 0 0
 vsupply vsupply 0 {vdd}
 
-* bias input, 10 uA limited by its supply
-bbias vsupply ibias i = 10u*tanh(max(v(vsupply) - v(ibias), 0)/0.05)
-rbias vsupply ibias 1meg
-cbias ibias 0 0.5p
+* bias input: the chip's 10 uA at 0.5 V, with 1 MOhm and 0.5 pF of output impedance to vss, fed
+* from its own supply so that it stops when the macro opens the pin; vbias_pin reads the current
+* into the macro
+bbias vsupply ibias_source i = 10.5u*tanh(max(v(vsupply) - v(ibias_source), 0)/0.05)
+rbias ibias_source 0 1meg
+cbias ibias_source 0 0.5p
+vbias_pin ibias_source ibias 0
 
 * enables and steering, from vddd
 vbias_en bias_en 0 {vddd}

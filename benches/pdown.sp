@@ -9,10 +9,13 @@ vddd vddd 0 {vddd}
 vdrive vdrive 0 {vddd}
 vsupply vsupply 0 {vdd}
 
-* bias input, 10 uA limited by its supply
-bbias vsupply ibias i = 10u*tanh(max(v(vsupply) - v(ibias), 0)/0.05)
-rbias vsupply ibias 1meg
-cbias ibias 0 0.5p
+* bias input: the chip's 10 uA at 0.5 V, with 1 MOhm and 0.5 pF of output impedance to vss, fed
+* from its own supply so that it stops when the macro opens the pin; vbias_pin reads the current
+* into the macro
+bbias vsupply ibias_source i = 10.5u*tanh(max(v(vsupply) - v(ibias_source), 0)/0.05)
+rbias ibias_source 0 1meg
+cbias ibias_source 0 0.5p
+vbias_pin ibias_source ibias 0
 
 * reference running, fb and pd held through kit buffers
 vrefin refin 0 pulse(0 {vddd} 1n 50p 50p {0.5/fref - 50p} {1/fref})
@@ -28,13 +31,13 @@ cready ready 0 5f
 .tran 200p 1u
 .meas tran ia avg i(vdda) from=0.5u to=1u
 .meas tran id avg i(vddd) from=0.5u to=1u
-.meas tran ib avg i(vsupply) from=0.5u to=1u
-.meas tran current_ua param='-(ia + id + ib)*1e6'
+.meas tran ib avg i(vbias_pin) from=0.5u to=1u
+.meas tran current_ua param='(ib - ia - id)*1e6'
 .meas tran vdda_ua param='-ia*1e6'
 .meas tran vddd_ua param='-id*1e6'
-.meas tran bias_pin_ua param='-ib*1e6'
+.meas tran bias_pin_ua param='ib*1e6'
 .control
-save i(vdda) i(vddd) i(vsupply)
+save i(vdda) i(vddd) i(vbias_pin)
 run
 * quit, or batch mode runs the analysis a second time
 quit

@@ -14,10 +14,13 @@ vddd vddd 0 {vddd}
 vdrive vdrive 0 {vddd}
 vsupply vsupply 0 {vdd}
 
-* bias input, 10 uA limited by its supply
-bbias vsupply ibias i = 10u*tanh(max(v(vsupply) - v(ibias), 0)/0.05)
-rbias vsupply ibias 1meg
-cbias ibias 0 0.5p
+* bias input: the chip's 10 uA at 0.5 V, with 1 MOhm and 0.5 pF of output impedance to vss, fed
+* from its own supply so that it stops when the macro opens the pin; vbias_pin reads the current
+* into the macro
+bbias vsupply ibias_source i = 10.5u*tanh(max(v(vsupply) - v(ibias_source), 0)/0.05)
+rbias ibias_source 0 1meg
+cbias ibias_source 0 0.5p
+vbias_pin ibias_source ibias 0
 
 * reference, and fb lagging by 2 ns so that only the up side steers after release
 vrefin refin 0 pulse(0 {vddd} 1n 50p 50p {0.5/fref - 50p} {1/fref})

@@ -89,8 +89,9 @@ XNTr1 t_r u_r vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u 
 XNTr2 t_r enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPTr2 t_r u_r t_ra vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPTr1 t_ra enb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* about 1.2 kOhm into 9.5 um of reset gate, trimmed so ff_cold stays above 110 ps
-XRr t_r td_r vss rppd w=0.5u l=2.2u b=0
+* about 12 kOhm into 9.5 um of reset gate sets most of the overlap, 260 ps at ff_cold and
+* 480 ps at ss_cold, so that both pump sides are fully steered before the reset
+XRr t_r td_r vss rppd w=0.5u l=24u b=0
 
 * dn tap, same sizes as up
 XPUf u_f y_f vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -99,7 +100,7 @@ XNTf1 t_f u_f vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u 
 XNTf2 t_f enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPTf2 t_f u_f t_fa vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPTf1 t_fa enb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRf t_f td_f vss rppd w=0.5u l=2.2u b=0
+XRf t_f td_f vss rppd w=0.5u l=24u b=0
 
 * reset gate, rst = not(td_r or td_f)
 * With pfd_en low both taps sit low, which holds rst high and clears both

@@ -56,15 +56,25 @@ xd2p dn_2 dn_1 vdda vdda sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=1
 xd3n dn_3 dn_2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xd3p dn_3 dn_2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* NMOS cascode gates, inverters between vcasn and vss
+* NMOS cascode gates, inverters between vcasn and noff
 * The PMOS pull-ups sit in their own well at vcasn, because with the well at vdda
 * the body effect left them almost off with their source at vcasn. The NMOS beside
 * each one is driven a stage later, so it never fights the pull-down.
 xnon gate_nout dn_1 vcasn vcasn sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
 xnonn gate_nout dn_2 vcasn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnoff gate_nout dn_1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnoff gate_nout dn_1 noff vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xnion gate_nidle dn_2 vcasn vcasn sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
 xnionn gate_nidle dn_3 vcasn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnioff gate_nidle dn_2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnioff gate_nidle dn_2 noff vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* NMOS cascode off level
+* The gates are pulled down to noff rather than vss. noff is a wide diode run below
+* threshold at 1 uA, 0.11 V (ff_hot) to 0.26 V idle and about 0.3 V while switching, so
+* the on-edge reaches the cascode threshold sooner.
+* When dump sags (up held on in DC), nshare falls to 0.07 V and the off cascode then
+* leaks 0.2 to 0.5 uA from vctrl.
+xnclamp noff noff vss vss sg13_lv_nmos w=32u l=0.13u as=9.6p ad=9.6p ps=64.6u pd=64.6u
+xnbias noff iref_p vdda vdda sg13_lv_pmos w=1.6u l=2u as=0.48p ad=0.48p ps=3.8u pd=3.8u
+xcnoff noff vss cap_cmim w=26u l=26u
 
 .ends spacp_pump

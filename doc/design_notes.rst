@@ -33,6 +33,16 @@ Overlap depending on the last input
    With a single series stack in the reset gate the overlap was 101.8 or 113.9 ps at ff_cold, depending on
    which input arrived last. The gate now has two stacks wired in opposite order.
 
+Reset overlap shorter than the pump's steering
+   With 110 to 250 ps of reset overlap, both pump pulses near zero phase error were about as wide as the
+   overlap, and the pump's charge against pulse width was still curving there: the cascode gates are 110
+   to 140 ps behind the pump inputs and a side is fully steered only from about 150 ps (up) and 200 to
+   300 ps (down, at ss_hot). The slope bench at tt read segment slopes of 158 to 163 uA on either side of
+   zero against 104 to 106 uA at large errors. The reset resistor went from 2.2 um to 24 um of rppd, which
+   sets the overlap to about 260 ps at ff_cold, 330 ps at tt and 480 ps at ss_cold (detector hand runs).
+   This departs from the 110 to 250 ps window of the plan. The cost is the mismatch charge during the
+   overlap, about 1.4 fC (0.3 mV on C2) at 3 uA and 480 ps.
+
 Sequencer
 ---------
 
@@ -130,8 +140,14 @@ Preset leakage
    whose leakage balances the PMOS's, bring it to 174 nA, with a net leakage into the filter of -28 to
    +31 nA over vctrl 0.4 to 0.7 V.
 
-Simulator traps
----------------
+Benches and simulator
+---------------------
+
+Bias source impedance read as current
+   With the bench's 1 MOhm placed across a 10 uA source fed from vdda, the pin at about 0.5 V drew 0.7 uA
+   more, and Icp read 105 to 113 uA at the corners, half of the slope row's margin. With the 1 MOhm to vss
+   the error changed sign. The benches now model the chip's bias source as 10 uA at 0.5 V with 1 MOhm
+   and 0.5 pF of output impedance to vss, so only the pin's excursion from 0.5 V moves the current.
 
 Analysis run twice
    A deck with a ``.tran`` line and a control block that runs it is simulated twice in ngspice's batch mode,

@@ -99,8 +99,9 @@ plan added the cases R1 to R3.
        five times the 2 uA limit, while a bench that adds only vdda and vddd reads about 1.4 uA.
      - serious
      - ``spacp_bias`` opens the ibias path in power-down (a switch under the input diode's source) and
-       closes it with bias_en. Every bench feeds ibias from a source limited by its own supply, and the
-       pin's current is part of the power-down figure.
+       closes it with bias_en. Every bench feeds ibias from a 10 uA source with 1 MOhm and 0.5 pF beside
+       it, fed from its own supply so that it stops when the pin opens, and reads the pin's current with
+       an ammeter. That current is part of the power-down figure.
      - ``pdown`` at ff_hot, which prints the pin's current apart (0.05 uA).
    * - R2
      - Switching two cascode gates of about 100 fF each cycle draws about 16 uA on average from a 10 uA
