@@ -39,7 +39,7 @@ build/seq/spacp_seq.spice: build/seq/spacp_seq.json flow/seq_spice.py
 # the main job: the whole macro wakes and locks at tt
 demo: setup seq
 	signoff sim signoff/spacp.toml lock --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/spacp.sim.lock/spec/lock doc/lock_tt.png
+	$(PYTHON) tools/plot_lock.py build/signoff/spacp.sim.lock/spec/lock/tt doc/lock_tt.png
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -47,8 +47,10 @@ cready ready 0 5f
 .tran 100p {tstop}
 .meas tran ivdda avg i(vdda) from={tlast} to={tstop}
 .meas tran ivddd avg i(vddd) from={tlast} to={tstop}
-.meas tran pbias avg par('v(ibias)*i(vbias_pin)') from={tlast} to={tstop}
-.meas tran power_mw param='(-ivdda*vdd - ivddd*vddd + pbias)*1e3'
+* the bias input's current is steady, so its power is the product of the two means
+.meas tran vbias_mean avg v(ibias) from={tlast} to={tstop}
+.meas tran ibias_mean avg i(vbias_pin) from={tlast} to={tstop}
+.meas tran power_mw param='(-ivdda*vdd - ivddd*vddd + vbias_mean*ibias_mean)*1e3'
 .meas tran ready_at find time when v(ready)={vddd/2} rise=1
 
 .control
