@@ -12,7 +12,7 @@ xpsrc  pshare iref_p vdda vdda sg13_lv_pmos w=160u l=2u ng=20 as=48p ad=48p ps=1
 xprefc iref_p vcasp pref_s vdda sg13_lv_pmos w=1.6u l=0.2u as=0.48p ad=0.48p ps=2.2u pd=2.2u
 
 * PMOS steering cascodes
-* 16u rather than 24u, because the gates must swing fully inside a 110 ps pulse
+* 16u rather than 24u, because the gates must swing fully inside the shortest reset pulse
 * and every cycle their gate charge lands on vcasp.
 xpout  vctrl gate_pout pshare vdda sg13_lv_pmos w=16u l=0.2u ng=10 as=4.8p ad=4.8p ps=20u pd=20u
 xpidle dump gate_pidle pshare vdda sg13_lv_pmos w=16u l=0.2u ng=10 as=4.8p ad=4.8p ps=20u pd=20u

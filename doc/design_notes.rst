@@ -109,6 +109,16 @@ Worst point switching sides
    vctrl 0.4 V. Note that this trades a larger systematic error at that end for a single-sided spread. The
    cause, a current device near the edge of triode behind a cascode with a gain of about 20, is still there.
 
+Ripple and slope at ss_cold (open)
+   In the whole CI run, ss_cold reads 3.5 to 3.8 mV of ripple and a slope error of 15 to 24%, where every
+   other corner reads at most 2.3 mV and 10%. The current into the filter at the null phase shows why: for
+   the first 300 ps of the reset overlap the net current is +50 to +77 uA, and for the rest -37 to -43 uA.
+   The down side turns on later than the up side and also turns off later, so each cycle carries a lobe of
+   about +-20 fC that cancels only on average. The cause is the extra latency of the down side's cascode
+   gate drive at low temperature and low supply. The fix, not made yet, is to match the two sides' gate
+   delays (or to delay the up side's drive by the difference) and to bring the turn-on inside the shortest
+   overlap.
+
 Buffer, filter and preset
 -------------------------
 
@@ -148,6 +158,12 @@ Bias source impedance read as current
    more, and Icp read 105 to 113 uA at the corners, half of the slope row's margin. With the 1 MOhm to vss
    the error changed sign. The benches now model the chip's bias source as 10 uA at 0.5 V with 1 MOhm
    and 0.5 pF of output impedance to vss, so only the pin's excursion from 0.5 V moves the current.
+
+Power of the bias input
+   ``.meas avg par('v(ibias)*i(vbias_pin)')`` needs a vector that the control block's ``save`` list did not
+   hold, so the measure failed and the sign-off voided every lock run of the first whole run. The power of
+   the bias input is now the product of its mean voltage and mean current, which is exact for its steady
+   current.
 
 Analysis run twice
    A deck with a ``.tran`` line and a control block that runs it is simulated twice in ngspice's batch mode,

@@ -53,7 +53,34 @@ charge is shared at a steering edge.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/spacp.toml` (the whole CI run), on the schematic with
+junction areas and estimated wire loads, at the corners named. The corners are tt (1.2 V, 27 C), ss_cold and
+ss_hot (1.08 V, -40 and 105 C, wcs passives), ff_cold and ff_hot (1.32 V, -40 and 105 C, bcs passives).
+Nothing has been drawn or extracted yet, so the rows that the specification holds on extracted transistors
+are shown on the schematic.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Wakes, presets, releases and locks, tt | locked | locked, edge spread 0.16 ps | tt | met |
+| Same, every corner | locked | locked at all five, edge spread at most 3.9 ps | every corner | met |
+| Active power at lock | 1.0 mW | 0.56 mW | tt | met |
+| Up/down current mismatch, mean +-3 sigma, 30 samples, vctrl 0.4 to 0.7 V | +-4% | -2.9 to +3.8% | every corner | met |
+| Ripple at lock, vctrl 0.4, 0.55 and 0.7 V | 2 mV | 0.79 to 1.39 mV at tt and ss_hot, 1.76 to 1.98 mV at ff_cold | tt, ss_hot, ff_cold | met there |
+| | | 2.07 to 2.26 mV | ff_hot | open |
+| | | 3.49 to 3.78 mV | ss_cold | open |
+| Slope of charge against phase error, -500 to +500 ps | 10% | 2.2 to 9.98% | tt, ss_hot, ff_cold, ff_hot | met there |
+| | | 14.8 to 24.1% | ss_cold | open |
+| Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | 65.9 deg at least | every corner | met |
+| Control node 200 ns after wake, three cases | 5 mV | 0.26 mV at most | every corner | met |
+| Power-down current, ref running, bias pin included | 2 uA | 1.45 uA | ff_hot | met |
+| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | met |
+| Reference spur and model agreement | -55 dBc, 5% | no model yet | | open |
+| Sequencer bench and flow | 0 failures, no violation or negative slack | not built yet | | open |
+
+The open items, each with its reason, are in `signoff/pending`. `doc/lock_tt.png` shows vctrl and the
+edge difference of the tt lock run (written by `tools/plot_lock.py`).
+
+![lock at tt](doc/lock_tt.png)
 
 ## Files
 
