@@ -107,8 +107,8 @@ plan added the cases R1 to R3.
      - Switching two cascode gates of about 100 fF each cycle draws about 16 uA on average from a 10 uA
        replica, so the cascode bias moves by tens of mV while a static mismatch bench sees none of it.
      - serious
-     - Replicas at 80 uA with 4.5 pF of cap_cmim on each bias net and smaller cascodes. A shift of 30 to
-       55 mV under switching remains (hand runs at tt and ss_hot).
+     - Replicas at 80 uA with 4.5 pF of cap_cmim on each bias net and smaller cascodes. A shift of 26 to
+       41 mV under switching remains (hand runs at tt and ss_hot).
      - ``slope`` and ``ripple``, which switch at 156.25 MHz. Open as a listed item until the bias holds.
    * - R3
      - At ss_hot, 1.08 V, vctrl 0.7 V and fb leading by 500 ps, a 10 uA tail cannot absorb the idle
