@@ -29,8 +29,9 @@ xrefdrive ref refin vdrive 0 sg13g2_buf_2
 vpdin pdin 0 pwl(0 {vddd} {tpd} {vddd} {tpd + 50p} 0)
 xpddrive pd pdin vdrive 0 sg13g2_buf_2
 
-* bench VCO and divide-by-64, held as the divided clock's phase deviation in cycles. The divider
-* is held until ready rises, so fb starts in phase with ref and 25 MHz low.
+* bench VCO and divide-by-64, held as the divided clock's phase deviation in cycles. The deviation
+* is held at zero until ready rises, so fb runs in phase with ref until release and then starts
+* 25 MHz low.
 bphase 0 phase i = v(ready) > {vddd/2} ? kvco*(v(vctrl) - vlock)/64 : -1e10*v(phase)
 cphase phase 0 1
 rphase phase 0 1e12

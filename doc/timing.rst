@@ -39,8 +39,8 @@ The runs that followed, each of the lock bench alone at tt:
 
 The 3.4 us run missed because the loop was still creeping from -35 to -30 ps of edge difference in its
 last 100 cycles. The bench VCO had run far off frequency while vctrl sat at its power-down value, so fb
-lagged ref by 2.4 ns at release. The bench divider is now held until ready rises, so fb starts in phase
-with ref and 25 MHz low, and the loop settles within about 2 us of release (see ``doc/lock_tt.png``).
+lagged ref by 2.4 ns at release. The bench divider's phase deviation is now held at zero until ready
+rises, so fb runs in phase with ref until release and then starts 25 MHz low, and the loop settles within about 2 us of release (see ``doc/lock_tt.png``).
 With that, the bench is back to 3.4 us.
 
 In the whole CI run, where the five lock runs share the machine with the other benches, each lock run
