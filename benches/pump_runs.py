@@ -86,6 +86,8 @@ def simulate(folder, name, text):
 def cycle_charges(folder, name, vdda, vddd, vctrl, phase, cycles):
     """Charge into the filter in each whole reference cycle, each window centred between ref edges."""
     data = f"{name}.txt"
+    # an old file of the same name must not stand in for a run that wrote nothing
+    (Path(folder) / data).unlink(missing_ok=True)
     simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data))
     time, (volts, current, dump) = read_wrdata(Path(folder) / data, 3)
     edges = FIRST_EDGE + PERIOD * np.arange(1, cycles + 1)
