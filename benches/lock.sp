@@ -29,10 +29,9 @@ xrefdrive ref refin vdrive 0 sg13g2_buf_2
 vpdin pdin 0 pwl(0 {vddd} {tpd} {vddd} {tpd + 50p} 0)
 xpddrive pd pdin vdrive 0 sg13g2_buf_2
 
-* bench VCO and divide-by-64, held as the divided clock's phase deviation in cycles. The deviation
-* is held at zero until ready rises, so fb runs in phase with ref until release and then starts
-* 25 MHz low.
-bphase 0 phase i = v(ready) > {vddd/2} ? kvco*(v(vctrl) - vlock)/64 : -1e10*v(phase)
+* bench VCO and divide-by-64, held as the divided clock's phase deviation in cycles. Both run freely
+* from t = 0, so fb meets the detector at release with whatever phase the wake left.
+bphase 0 phase i = kvco*(v(vctrl) - vlock)/64
 cphase phase 0 1
 rphase phase 0 1e12
 bfbin fbin 0 v = {vddd}*(0.5 + 0.5*tanh(45*sin(2*pi*(fref*time + v(phase) - fref*1n))))

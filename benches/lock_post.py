@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, lock_figures, read_wrdata  # noqa: E402
+from measure import MeasureError, lock_figures, lock_time, read_wrdata  # noqa: E402
 
 FREF = 156.25e6
 KVCO = 500e6
@@ -22,10 +22,14 @@ def main():
         time, (ref, fb, vctrl) = read_wrdata(folder / "lock.txt", 3)
         vlock = RATIO * vdda + START_OFFSET_HZ / KVCO
         figures = lock_figures(time, ref, fb, vctrl, 1 / FREF, vddd / 2, vlock)
+        locked_from = lock_time(time, ref, fb, vctrl, 1 / FREF, vddd / 2, vlock)
     except (KeyError, ValueError, MeasureError) as error:
         sys.exit(f"lock_post: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    # the end of the first 100-cycle window that shows lock, counted from the start of the run
+    if locked_from is not None:
+        print(f"lock_shown_us = {locked_from * 1e6:.4g}")
 
 
 if __name__ == "__main__":

@@ -87,6 +87,25 @@ def lock_figures(time, ref, fb, vctrl, period, level, vlock, cycles=100):
     }
 
 
+def lock_time(time, ref, fb, vctrl, period, level, vlock, cycles=100, step_cycles=10):
+    """End of the first window of the given cycles from which every later window, stepped by step_cycles,
+    meets lock_figures' criterion. None where the last window is not locked."""
+    ends = time[-1] - step_cycles * period * np.arange(int((time[-1] - time[0]) / (step_cycles * period)))
+    found = None
+    for end in ends:
+        if end - cycles * period <= time[0]:
+            break
+        inside = time <= end
+        try:
+            locked = lock_figures(time[inside], ref[inside], fb[inside], vctrl[inside], period, level, vlock, cycles)["locked"]
+        except MeasureError:
+            break
+        if not locked:
+            break
+        found = end
+    return found
+
+
 def detrended_peak_to_peak(time, value, start):
     """Peak to peak of value after start, once a straight line fitted to it is taken away."""
     window = time >= start

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Control ripple at lock: null-charge search on short runs, then a long run at the null."""
+"""Control ripple at lock: null-charge search on settled runs, then a 100-cycle run at the null."""
 
 import os
 import sys
@@ -9,31 +9,49 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, detrended_peak_to_peak  # noqa: E402
 from pump_runs import FIRST_EDGE, PERIOD, cycle_charges  # noqa: E402
 
-SEARCH_CYCLES = 10
-SEARCH_STEPS = 6
+ICP = 100e-6
+SEARCH_CYCLES = 24
+SEARCH_AVERAGED = 6
+SEARCH_STEPS = 4
 FINAL_CYCLES = 100
 WINDOW_CYCLES = 20
 TOLERANCE = 0.05e-15
+# a search left further than this from the null measures the ripple of a ramp, not of lock
+CONVERGED = 0.5e-15
 
 
-def net_charge(folder, step, vdda, vddd, vctrl, phase):
-    charges, *_ = cycle_charges(folder, f"search{step}", vdda, vddd, vctrl, phase, SEARCH_CYCLES)
-    return charges[-SEARCH_CYCLES // 2:].mean()
+def null_phase(net_charge, icp=ICP, steps=SEARCH_STEPS, tolerance=TOLERANCE):
+    """Phase error whose net charge per cycle is zero.
 
-
-def null_phase(folder, vdda, vddd, vctrl):
-    """Secant search for the phase error whose net charge per cycle is zero."""
-    points = [(0.0, net_charge(folder, 0, vdda, vddd, vctrl, 0.0))]
-    points.append((20e-12, net_charge(folder, 1, vdda, vddd, vctrl, 20e-12)))
-    for step in range(2, SEARCH_STEPS):
+    The first step takes the pump's slope as Icp, and later ones are secant steps. Returns the best
+    point found as (phase, charge).
+    """
+    points = [(0.0, net_charge(0.0))]
+    if abs(points[0][1]) >= tolerance:
+        first = -points[0][1] / icp
+        points.append((first, net_charge(first)))
+    while len(points) < steps and abs(points[-1][1]) >= tolerance:
         (p0, q0), (p1, q1) = points[-2], points[-1]
-        if abs(q1) < TOLERANCE:
-            break
         if q1 == q0:
             raise MeasureError("the net charge does not move with phase error")
         phase = p1 - q1 * (p1 - p0) / (q1 - q0)
-        points.append((phase, net_charge(folder, step, vdda, vddd, vctrl, phase)))
-    return min(points, key=lambda point: abs(point[1]))
+        points.append((phase, net_charge(phase)))
+    best = min(points, key=lambda point: abs(point[1]))
+    if abs(best[1]) > CONVERGED:
+        raise MeasureError(f"the null search ended {best[1] * 1e15:.3g} fC a cycle from zero")
+    return best
+
+
+def search_charge(folder, vdda, vddd, vctrl):
+    """Net charge per cycle at a phase error, from runs long enough for the bias and dump to settle."""
+    runs = []
+
+    def net_charge(phase):
+        charges, *_ = cycle_charges(folder, f"search{len(runs)}", vdda, vddd, vctrl, phase, SEARCH_CYCLES)
+        runs.append(phase)
+        return charges[-SEARCH_AVERAGED:].mean()
+
+    return net_charge
 
 
 def main():
@@ -42,7 +60,7 @@ def main():
         vdda = float(os.environ["SIGNOFF_VDD"])
         vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
         vctrl = float(os.environ["SIGNOFF_VCTRL"])
-        phase, residual = null_phase(folder, vdda, vddd, vctrl)
+        phase, residual = null_phase(search_charge(folder, vdda, vddd, vctrl))
         charges, time, volts, dump = cycle_charges(folder, "final", vdda, vddd, vctrl, phase, FINAL_CYCLES)
         start = FIRST_EDGE + (FINAL_CYCLES + 0.5 - WINDOW_CYCLES) * PERIOD
         ripple, drift = detrended_peak_to_peak(time, volts, start)

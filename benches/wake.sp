@@ -53,21 +53,35 @@ print error_mv
 let preset_ratio = settled/@vdda[dc]
 print preset_ratio
 
+* filter nodes from vdda, run on past release to read Icp's settling. xcpy in the bias block is a
+* 1:10 copy of the up current device on the same mirror gate and cascode bias, so its current at release
+* against its current 200 ns later is the up side's error. The down mirror's gate is read in mV.
 let top = @vdda[dc]
 alterparam vstart = $&top
+alterparam tstop = 520n
 reset
+save v(vctrl) v(ready) v(xdut.xcore.iref_n) @n.xdut.xcore.xbias.xcpy.nsg13_lv_pmos[ids]
 run
 meas tran early find v(vctrl) at=210n
 meas tran settled find v(vctrl) at=305n
 let error_mv = abs(early - settled)*1e3
 print error_mv
+meas tran release when v(ready)=0.5 rise=1
+meas tran icopy_release find @n.xdut.xcore.xbias.xcpy.nsg13_lv_pmos[ids] when v(ready)=0.5 rise=1
+meas tran icopy_final find @n.xdut.xcore.xbias.xcpy.nsg13_lv_pmos[ids] at=515n
+meas tran irefn_release find v(xdut.xcore.iref_n) when v(ready)=0.5 rise=1
+meas tran irefn_final find v(xdut.xcore.iref_n) at=515n
+let icp_up_error_pct = 100*(icopy_release - icopy_final)/icopy_final
+let iref_n_error_mv = 1e3*(irefn_release - irefn_final)
+print icp_up_error_pct iref_n_error_mv
 
 * power-down raised while only the up side steers, then a second wake
 alterparam vstart = 0.55
+alterparam tstop = 740n
 alterparam traise = 328.4n
 alterparam tfall2 = 440n
-alterparam tstop = 740n
 reset
+save v(vctrl) v(ready)
 run
 meas tran release when v(ready)=0.5 rise=1
 let release_ns = release*1e9

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (MeasureError, charge, crossings, detrended_peak_to_peak, edge_differences,  # noqa: E402
+from measure import (MeasureError, charge, crossings, detrended_peak_to_peak, edge_differences, lock_time,  # noqa: E402
                      lock_figures, read_wrdata, slope_error_pct, spur_dbc)
 
 PERIOD = 6.4e-9
@@ -208,3 +208,42 @@ def test_lock_post_reads_a_locked_run(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "locked = 1" in done.stdout
     assert "phase_offset_ps = 12" in done.stdout
+
+
+# time to lock
+
+def settling_case(offsets, cycles):
+    time = timeline(cycles)
+    ref = square(time, 1e-9)
+    fb = np.zeros_like(time)
+    for k, offset in enumerate(offsets):
+        start, stop = (k - 0.5) * PERIOD + 1e-9, (k + 0.5) * PERIOD + 1e-9
+        inside = (time >= start) & (time < stop)
+        fb[inside] = square(time[inside], 1e-9 + offset)
+    return time, ref, fb, np.full_like(time, 0.6)
+
+
+def test_lock_is_shown_once_the_window_has_passed_the_last_jump():
+    # 20 ps steps until cycle 80, then a steady offset: the first clean 100-cycle window ends near cycle 181
+    offsets = [20e-12 * (k % 2) if k < 80 else 5e-12 for k in range(240)]
+    time, ref, fb, vctrl = settling_case(offsets, 240)
+    found = lock_time(time, ref, fb, vctrl, PERIOD, 0.6, 0.6)
+    assert found is not None
+    assert 175 * PERIOD <= found <= 195 * PERIOD
+
+
+def test_a_loop_still_moving_at_the_end_shows_no_lock():
+    offsets = [5e-12 if k < 120 else 5e-12 + (k - 120) * 0.5e-12 for k in range(240)]
+    time, ref, fb, vctrl = settling_case(offsets, 240)
+    assert lock_time(time, ref, fb, vctrl, PERIOD, 0.6, 0.6) is None
+
+
+def test_a_later_unlock_moves_the_lock_time_past_it():
+    early = [5e-12] * 240
+    late = [5e-12] * 120 + [25e-12] + [5e-12] * 119
+    time, ref, fb, vctrl = settling_case(early, 240)
+    steady = lock_time(time, ref, fb, vctrl, PERIOD, 0.6, 0.6)
+    time, ref, fb, vctrl = settling_case(late, 240)
+    upset = lock_time(time, ref, fb, vctrl, PERIOD, 0.6, 0.6)
+    assert steady < 110 * PERIOD
+    assert upset > 215 * PERIOD
