@@ -8,7 +8,7 @@ export PDK ?= ihp-sg13g2
 TABLES := $(foreach kind,nmos pmos,$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/gmid_$(kind)_$(corner).csv)) \
 	$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/delay_inv_$(corner).csv)
 
-.PHONY: all setup tables seq demo unit signoff test clean
+.PHONY: all setup tables seq demo unit signoff test crossed clean
 
 all: tables seq
 
@@ -48,6 +48,14 @@ signoff: setup all
 	signoff run signoff/spacp.toml
 
 test: setup all unit signoff
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI
+CROSSED := ss_cold_hv,ff_hot_lv,ss_hot_vddd_hi,ss_cold_vddd_hi,ff_hot_vddd_lo,ff_cold_vddd_lo,ff_cold_wcs,ss_hot_bcs
+
+crossed: setup all
+	signoff sim benches/crossed.toml slope bufpm --corner $(CROSSED) --at vctrl=0.4,0.7 -j 4 --out build/crossed/pump & \
+	signoff sim benches/crossed.toml range mismatch pdown wake --corner $(CROSSED) --samples 0 -j 4 --out build/crossed/macro; \
+	status=$$?; wait $$! && exit $$status
 
 clean:
 	rm -rf build
