@@ -150,6 +150,16 @@ Preset leakage
    whose leakage balances the PMOS's, bring it to 174 nA, with a net leakage into the filter of -28 to
    +31 nA over vctrl 0.4 to 0.7 V.
 
+Filter step at release
+   At release the preset's NMOS switches opened about 1 ns before the 160 um PMOS, whose gate came from a
+   2 um inverter, and meanwhile the PMOS halves of the dividers pulled both filter nodes up. C2 stepped by
+   27 to 31 mV and C1 by 24 to 27 mV (hand runs of the preset with the filter, tt, ss_hot and ff_hot). The
+   two switch sets are now driven by paths of two stages each, a pass gate standing in for an inverter in
+   the NMOS path, with final drivers sized for their gates. The step is 5.5 to 6.7 mV on C2 and 4.4 to
+   5.3 mV on C1 at the five corners, most of it the PMOS switches' channel charge. A 12 um vctrl switch at
+   L 0.13 um cut the step on C2 to 4.7 mV but took the net off leakage into the filter at ff_hot to 59 nA,
+   past the 50 nA of the budget, so the 32 um switch at L 0.3 um stays.
+
 Benches and simulator
 ---------------------
 
