@@ -6,7 +6,7 @@ spacp lock: the whole macro wakes from power-down and locks a bench VCO and divi
 .param ratio=0.458
 .param vlock={ratio*vdd + 25e6/kvco}
 .param tpd=10n
-.param tstop=3.4u
+.param tstop=5.5u
 .param tlast={tstop - 100/fref}
 
 * supplies, with the bench drivers and the bias source on their own
