@@ -10,8 +10,8 @@ from measure import MeasureError, detrended_peak_to_peak  # noqa: E402
 from pump_runs import FIRST_EDGE, PERIOD, cycle_charges  # noqa: E402
 
 ICP = 100e-6
-SEARCH_CYCLES = 24
-SEARCH_AVERAGED = 6
+SEARCH_CYCLES = 16
+SEARCH_AVERAGED = 4
 SEARCH_STEPS = 4
 FINAL_CYCLES = 100
 WINDOW_CYCLES = 20
