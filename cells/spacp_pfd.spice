@@ -31,16 +31,32 @@ XPIf2 fb_n en_f vddd vddd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176
 XNIf1 fb_n en_f fb_s vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 XNIf2 fb_s fb vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
+* level crossing into vdda
+* A blocked input must reach vdda as a low. A high at vddd would hold a vdda PMOS
+* partly on whenever vdda is above vddd, about 0.9 uA per 1u inverter at ff_hot.
+* So ref_n is inverted once more on vddd, and twice on vdda. clk_r then stays low
+* through power-down and falls at its entry, which is no clock edge.
+* 1u/0.6u like the clock inverters, the delay is common to both sides
+XPLr ref_d ref_n vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNLr ref_d ref_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPLf fb_d fb_n vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNLf fb_d fb_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
 * clock inverters, vdda
 * kept small, their delay is common to both sides and outside the overlap
-XPCr clk_r ref_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNCr clk_r ref_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XPCf clk_f fb_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNCf clk_f fb_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPSr clkb_r ref_d vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNSr clkb_r ref_d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPCr clk_r clkb_r vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNCr clk_r clkb_r vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPSf clkb_f fb_d vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNSf clkb_f fb_d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPCf clk_f clkb_f vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNCf clk_f clkb_f vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * up flip-flop
-* x is armed while clk is low and dynamic while clk is high. It holds for
-* half a reference period, not for microseconds at ff_hot.
+* x is armed while clk is low and dynamic while clk is high, which is at most half
+* a reference period. y is static: while clk is low it is held by a weak keeper
+* from u_r, so only the reset can end a pulse.
 * 0.5u recharges x well inside half a period and keeps the load on clk and rst small
 XPAr a_r clk_r vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPBr x_r rst a_r vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -48,10 +64,14 @@ XPBr x_r rst a_r vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XNBr x_r rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 4u, because the rise of y ends the pulse and is part of the overlap
 XPXr y_r x_r vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPKr y_r clk_r vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 2u each in series, matching the 4u pull-up for the clock edge
 XNKr y_r clk_r b_r vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNXr b_r x_r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* keeper
+* Minimum width at L 0.5u gives some 10 uA at ff_cold, about 1 % of the
+* devices it yields to, so the clock edge and the reset edge stay as they were.
+XPHr y_r u_r vdda vdda sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNHr y_r u_r vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * up driver
 * The pump's up input is 6 um of gate plus 4 fF of wire. 2.5u of NMOS
@@ -64,9 +84,10 @@ XPAf a_f clk_f vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 XPBf x_f rst a_f vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNBf x_f rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPXf y_f x_f vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPKf y_f clk_f vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNKf y_f clk_f b_f vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNXf b_f x_f vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPHf y_f u_f vdda vdda sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNHf y_f u_f vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPDf dn y_f vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XNDf dn y_f vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
