@@ -57,9 +57,10 @@ XNCf clk_f clkb_f vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p p
 * x is armed while clk is low and dynamic while clk is high, which is at most half
 * a reference period. y is static: while clk is low it is held by a weak keeper
 * from u_r, so only the reset can end a pulse.
-* 0.5u recharges x well inside half a period and keeps the load on clk and rst small
-XPAr a_r clk_r vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPBr x_r rst a_r vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 1u recharges x within about 200 ps of the reset's release at ss_cold, so that an
+* edge 1.4 ns after the other side's (a 5 ns error) still finds x armed
+XPAr a_r clk_r vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPBr x_r rst a_r vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 2u pulls x under the NAND threshold about 20 ps after rst at ff_cold
 XNBr x_r rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 4u, because the rise of y ends the pulse and is part of the overlap
@@ -68,8 +69,8 @@ XPXr y_r x_r vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u
 XNKr y_r clk_r b_r vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNXr b_r x_r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * keeper
-* Minimum width at L 0.5u gives some 10 uA at ff_cold, about 1 % of the
-* devices it yields to, so the clock edge and the reset edge stay as they were.
+* Minimum width at L 0.5u passes at most 55 uA at ff_cold, under 5 % of the
+* devices that it yields to at the clock edge and at the reset.
 XPHr y_r u_r vdda vdda sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNHr y_r u_r vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
@@ -80,8 +81,8 @@ XPDr up y_r vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u 
 XNDr up y_r vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * dn flip-flop and driver, same sizes as up
-XPAf a_f clk_f vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPBf x_f rst a_f vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPAf a_f clk_f vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPBf x_f rst a_f vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNBf x_f rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPXf y_f x_f vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNKf y_f clk_f b_f vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -110,9 +111,14 @@ XNTr1 t_r u_r vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u 
 XNTr2 t_r enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPTr2 t_r u_r t_ra vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPTr1 t_ra enb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* about 12 kOhm into 9.5 um of reset gate sets most of the overlap, 260 ps at ff_cold and
-* 480 ps at ss_cold, so that both pump sides are fully steered before the reset
-XRr t_r td_r vss rppd w=0.5u l=24u b=0
+* about 10.5 kOhm into 9.5 um of reset gate sets most of the overlap, 256 ps at ff_cold and
+* 494 ps at ss_cold, so that both pump sides are fully steered before the reset
+XRr t_r td_r vss rppd w=0.5u l=21u b=0
+* td is also pulled up directly, by a copy of the NOR's pull-up stack. The reset
+* then releases about 150 ps sooner at ss_cold, and the delay acts only on the reset's
+* rising edge, where it belongs.
+XPTr4 td_r u_r td_ra vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPTr3 td_ra enb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * dn tap, same sizes as up
 XPUf u_f y_f vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -121,7 +127,9 @@ XNTf1 t_f u_f vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u 
 XNTf2 t_f enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPTf2 t_f u_f t_fa vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPTf1 t_fa enb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRf t_f td_f vss rppd w=0.5u l=24u b=0
+XRf t_f td_f vss rppd w=0.5u l=21u b=0
+XPTf4 td_f u_f td_fa vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPTf3 td_fa enb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * reset gate, rst = not(td_r or td_f)
 * With pfd_en low both taps sit low, which holds rst high and clears both
@@ -129,7 +137,7 @@ XRf t_f td_f vss rppd w=0.5u l=24u b=0
 * series node started the first pulse after enable from a different charge,
 * and that pulse came out 10 to 20 ps longer than the rest at ss_cold.
 * Two 4u stacks in opposite order, so the overlap does not depend on which
-* side arrives last. 8u in all for a fast rise into 5 um of flip-flop gate.
+* side arrives last. 8u in all for a fast rise into 6 um of flip-flop gate.
 XPR1 rst td_r rst_a vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPR2 rst_a td_f vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPR3 rst td_f rst_b vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
