@@ -1,4 +1,4 @@
-* spacp up/down current mismatch, steering held, vctrl 0.4 to 0.7 V
+* spacp up/down current mismatch, both sides steered into vctrl, vctrl 0.4 to 0.7 V
 
 .include ../cells/spacp_cp.spice
 
@@ -30,7 +30,8 @@ xbias ibias bias_en bias_kick iref_p iref_n vcasp vcasn ibuf_p ibuf_n vdda vss s
 xcp up dn vctrl iref_p iref_n vcasp vcasn ibuf_p ibuf_n buf_en vdda vss spacp_cp
 
 .control
-* up side alone, then down side alone
+* Each side alone gives the mean current. The difference is taken with both sides steered
+* into vctrl, as in the reset overlap, so that neither side's idle current is left on dump.
 dc vforce 0.4 0.7 0.025
 let iup = i(vforce)
 let vhigh = v(vdda)[0]
@@ -38,7 +39,10 @@ alter vup dc=0
 alter vdn dc=$&vhigh
 dc vforce 0.4 0.7 0.025
 let idn = -i(vforce)
-let mismatch = 100 * (dc1.iup - idn) / ((dc1.iup + idn) / 2)
+alter vup dc=$&vhigh
+dc vforce 0.4 0.7 0.025
+let difference = i(vforce)
+let mismatch = 100 * difference / ((dc1.iup + dc2.idn) / 2)
 let high = vecmax(mismatch)
 let low = vecmin(mismatch)
 if abs(high) >= abs(low)

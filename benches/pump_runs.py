@@ -19,8 +19,12 @@ ENABLE_AT = FIRST_EDGE + 0.6 * PERIOD
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def deck(vdda, vddd, vctrl, phase, cycles, data):
+PROBES = ("v(vctrl)", "i(vsense)", "v(xcore.xcp.dump)")
+
+
+def deck(vdda, vddd, vctrl, phase, cycles, data, probes=PROBES):
     """A transient of the core with fb lagging ref by phase (s), ending after the given cycles."""
+    saved = " ".join(probes)
     stop = FIRST_EDGE + (cycles + 1.5) * PERIOD
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return f"""* spacp core at a fixed phase error
@@ -60,9 +64,9 @@ cvco vctrl 0 200f
 .ic v(vctrl)={vctrl} v(xcore.vc1)={vctrl}
 .tran 50p {stop}
 .control
-save v(vctrl) i(vsense) v(xcore.xcp.dump)
+save {saved}
 run
-wrdata {data} v(vctrl) i(vsense) v(xcore.xcp.dump)
+wrdata {data} {saved}
 quit
 .endc
 .end
@@ -83,13 +87,28 @@ def simulate(folder, name, text):
     return log
 
 
-def cycle_charges(folder, name, vdda, vddd, vctrl, phase, cycles):
-    """Charge into the filter in each whole reference cycle, each window centred between ref edges."""
+def core_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes=PROBES):
+    """Time and a dict of the probed signals of one run of the core."""
     data = f"{name}.txt"
     # an old file of the same name must not stand in for a run that wrote nothing
     (Path(folder) / data).unlink(missing_ok=True)
-    simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data))
-    time, (volts, current, dump) = read_wrdata(Path(folder) / data, 3)
-    edges = FIRST_EDGE + PERIOD * np.arange(1, cycles + 1)
-    charges = np.array([charge(time, current, edge - PERIOD / 2, edge + PERIOD / 2) for edge in edges])
-    return charges, time, volts, dump
+    simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data, probes))
+    time, signals = read_wrdata(Path(folder) / data, len(probes))
+    return time, dict(zip(probes, signals))
+
+
+def cycle_edges(cycles):
+    """The ref source edges of the whole cycles of a run."""
+    return FIRST_EDGE + PERIOD * np.arange(1, cycles + 1)
+
+
+def charges_per_cycle(time, current, cycles):
+    """Charge of current in each whole reference cycle, each window centred between ref edges."""
+    return np.array([charge(time, current, edge - PERIOD / 2, edge + PERIOD / 2) for edge in cycle_edges(cycles)])
+
+
+def cycle_charges(folder, name, vdda, vddd, vctrl, phase, cycles):
+    """Charge into the filter in each whole reference cycle, with the time, vctrl and dump."""
+    time, signals = core_run(folder, name, vdda, vddd, vctrl, phase, cycles)
+    charges = charges_per_cycle(time, signals["i(vsense)"], cycles)
+    return charges, time, signals["v(vctrl)"], signals["v(xcore.xcp.dump)"]

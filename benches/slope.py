@@ -5,9 +5,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, slope_error_pct  # noqa: E402
-from pump_runs import cycle_charges  # noqa: E402
+from measure import MeasureError, crossings, slope_error_pct  # noqa: E402
+from pump_runs import ENABLE_AT, FIRST_EDGE, PERIOD, PROBES, charges_per_cycle, core_run, cycle_edges  # noqa: E402
 
 ICP = 100e-6
 PHASES_PS = [-500, -250, -100, -10, 0, 10, 100, 250, 500]
@@ -16,13 +18,83 @@ CYCLES = 6
 AVERAGED = 4
 SUPPLY_RANGE = (1.08, 1.32)
 
+PUMP = "xcore.xcp.xpump"
+GATES = {
+    "up": (f"v({PUMP}.gate_pout)", f"v({PUMP}.gate_pidle)", -1),
+    "dn": (f"v({PUMP}.gate_nout)", f"v({PUMP}.gate_nidle)", 1),
+}
+BIASES = {"vcasp": "v(xcore.vcasp)", "vcasn": "v(xcore.vcasn)"}
+STEERING_PROBES = PROBES + tuple(name for pair in GATES.values() for name in pair[:2]) + tuple(BIASES.values())
 
-def charges_at(folder, tag, vdda, vddd, vctrl, phases):
-    found = []
+
+def steering_times(time, output_gate, idle_gate, sign, start, stop):
+    """Turn-on and turn-off of one side between start and stop.
+
+    The two cascodes of a side share their source and size, so the current splits evenly where their
+    gates cross. sign is +1 for NMOS cascodes (on when the gate is high) and -1 for PMOS ones.
+    """
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    t = time[inside]
+    lead = sign * (output_gate[inside] - idle_gate[inside])
+    turn_on = crossings(t, lead, 0.0)
+    turn_off = crossings(t, lead, 0.0, rising=False)
+    if len(turn_on) != 1 or len(turn_off) != 1 or turn_off[0] <= turn_on[0]:
+        raise MeasureError(f"expected one steering pulse between {start:g} and {stop:g} s, "
+                           f"found {len(turn_on)} turn-ons and {len(turn_off)} turn-offs")
+    return turn_on[0], turn_off[0]
+
+
+def steering_skews(time, signals, edges):
+    """Mean dn minus up steering time at turn-on and at turn-off, over the cycles around the given ref edges."""
+    missing = [name for pair in GATES.values() for name in pair[:2] if name not in signals]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the run")
+    on, off = [], []
+    for edge in edges:
+        window = (edge - PERIOD / 2, edge + PERIOD / 2)
+        up = steering_times(time, signals[GATES["up"][0]], signals[GATES["up"][1]], GATES["up"][2], *window)
+        dn = steering_times(time, signals[GATES["dn"][0]], signals[GATES["dn"][1]], GATES["dn"][2], *window)
+        on.append(dn[0] - up[0])
+        off.append(dn[1] - up[1])
+    return float(np.mean(on)), float(np.mean(off))
+
+
+def mean_over(time, value, start, stop):
+    """Time average of value from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def bias_shift(time, value, static, switching):
+    """Mean of value over the switching window less its mean over the static window."""
+    return mean_over(time, value, *switching) - mean_over(time, value, *static)
+
+
+def charges_at(folder, tag, vdda, vddd, vctrl, phases, probed_phase=None):
+    """Mean charge per cycle at each phase error (ps), and the signals of the run at probed_phase."""
+    found, probed = [], None
     for phase in phases:
-        charges, *_ = cycle_charges(folder, f"{tag}{phase:+d}", vdda, vddd, vctrl, phase * 1e-12, CYCLES)
-        found.append(charges[-AVERAGED:].mean())
-    return found
+        probes = STEERING_PROBES if phase == probed_phase else PROBES
+        time, signals = core_run(folder, f"{tag}{phase:+d}", vdda, vddd, vctrl, phase * 1e-12, CYCLES, probes)
+        found.append(charges_per_cycle(time, signals["i(vsense)"], CYCLES)[-AVERAGED:].mean())
+        if phase == probed_phase:
+            probed = time, signals
+    return found, probed
+
+
+def steering_figures(time, signals):
+    """Steering skews and cascode bias shifts from a run near zero phase error."""
+    edges = cycle_edges(CYCLES)[-AVERAGED:]
+    skew_on, skew_off = steering_skews(time, signals, edges)
+    # the detector is held off until ENABLE_AT, so the biases are static before it
+    static = (FIRST_EDGE, ENABLE_AT)
+    switching = (edges[0] - PERIOD / 2, edges[-1] + PERIOD / 2)
+    shifts = {name: bias_shift(time, signals[probe], static, switching) for name, probe in BIASES.items()}
+    return skew_on, skew_off, shifts
 
 
 def main():
@@ -31,11 +103,12 @@ def main():
         vdda = float(os.environ["SIGNOFF_VDD"])
         vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
         vctrl = float(os.environ["SIGNOFF_VCTRL"])
-        charges = charges_at(folder, "phase", vdda, vddd, vctrl, PHASES_PS)
+        charges, probed = charges_at(folder, "phase", vdda, vddd, vctrl, PHASES_PS, probed_phase=0)
         error, segment, _ = slope_error_pct([p * 1e-12 for p in PHASES_PS], charges, ICP)
         other = SUPPLY_RANGE[0] if abs(vddd - SUPPLY_RANGE[1]) < abs(vddd - SUPPLY_RANGE[0]) else SUPPLY_RANGE[1]
-        split = charges_at(folder, "split", vdda, other, vctrl, SPLIT_PHASES_PS)
+        split, _ = charges_at(folder, "split", vdda, other, vctrl, SPLIT_PHASES_PS)
         split_error, *_ = slope_error_pct([p * 1e-12 for p in SPLIT_PHASES_PS], split, ICP)
+        skew_on, skew_off, shifts = steering_figures(*probed)
     except (KeyError, ValueError, MeasureError) as error:
         sys.exit(f"slope: {error}")
     for phase, value in zip(PHASES_PS, charges):
@@ -43,6 +116,10 @@ def main():
     print(f"worst_segment_ps = {segment[0] * 1e12:.4g}")
     print(f"split_supply_vddd = {other:.3g}")
     print(f"split_slope_error_pct = {split_error:.4g}")
+    print(f"steer_skew_on_ps = {skew_on * 1e12:.3g}")
+    print(f"steer_skew_off_ps = {skew_off * 1e12:.3g}")
+    for name, shift in shifts.items():
+        print(f"{name}_shift_mv = {shift * 1e3:.3g}")
     print(f"slope_error_pct = {max(error, split_error):.4g}")
 
 

@@ -34,7 +34,7 @@ xwbn sink_bn en vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6
 xspf pbias nbias sink_pf vss sg13_lv_nmos w=3u l=5.5u as=0.9p ad=0.9p ps=3.6u pd=3.6u
 xwpf sink_pf en vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
 * about 70 uA for the cascode bias, no precision needed
-xscp vcasp nbias sink_cp vss sg13_lv_nmos w=9.2u l=2u as=2.76p ad=2.76p ps=9.8u pd=9.8u
+xscp vcasp nbias sink_cp vss sg13_lv_nmos w=11.8u l=2u as=3.54p ad=3.54p ps=12.4u pd=12.4u
 xwcp sink_cp en vss vss sg13_lv_nmos w=32u l=0.13u as=9.6p ad=9.6p ps=32.6u pd=32.6u
 
 * PMOS sources
@@ -46,6 +46,9 @@ xsbp ibuf_p pbias src_bp vdda sg13_lv_pmos w=8u l=3u as=2.4p ad=2.4p ps=8.6u pd=
 xwbp src_bp en_n vdda vdda sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=8.6u pd=8.6u
 xscn vcasn pbias src_cn vdda sg13_lv_pmos w=21u l=1u as=6.3p ad=6.3p ps=21.6u pd=21.6u
 xwcn src_cn en_n vdda vdda sg13_lv_pmos w=64u l=0.13u as=19.2p ad=19.2p ps=64.6u pd=64.6u
+* 20 uA for the pump's voffn level diode
+xsln vcasn pbias src_ln vdda sg13_lv_pmos w=16u l=3u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xwln src_ln en_n vdda vdda sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=8.6u pd=8.6u
 
 * vcasp replica
 * xrp2 is the steering cascode at the same current density. xrp1 runs in triode and
@@ -72,12 +75,11 @@ xccn vcasn vss cap_cmim w=55u l=55u
 * A copy of the pump's own PMOS reference, with the same cascode, sources iref_n.
 * Taken from pbias, the up and down currents ended 2 % apart at ss_hot and ff_hot
 * with opposite signs, because the bias copies ran at drains 0.2 to 0.4 V apart.
-* The copy is 1.6 % narrow. The up/down error still tilts by about 1.5 % over vctrl,
-* and the offset keeps it mostly positive, so the worst point of each mismatch sample
-* stays at the same end instead of flipping sign.
-xcpy cpy_s iref_p vdda vdda sg13_lv_pmos w=15.75u l=2u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u
-xcpyc cpy_d vcasp cpy_s vdda sg13_lv_pmos w=1.6u l=0.2u as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xcpyw iref_n en cpy_d vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* The enable switch sits between the copy and its cascode, where its source is near vdda
+* and it has full gate drive, and its few mV only move the long copy's drain.
+xcpy cpy_m iref_p vdda vdda sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u
+xcpyw cpy_s en_n cpy_m vdda sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xcpyc iref_n vcasp cpy_s vdda sg13_lv_pmos w=1.6u l=0.2u as=0.48p ad=0.48p ps=3.8u pd=3.8u
 
 * pump mirror gates in power-down
 xrppu iref_p en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=1.6u pd=1.6u

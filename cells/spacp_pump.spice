@@ -12,8 +12,6 @@ xpsrc  pshare iref_p vdda vdda sg13_lv_pmos w=160u l=2u ng=20 as=48p ad=48p ps=1
 xprefc iref_p vcasp pref_s vdda sg13_lv_pmos w=1.6u l=0.2u as=0.48p ad=0.48p ps=2.2u pd=2.2u
 
 * PMOS steering cascodes
-* 16u rather than 24u, because the gates must swing fully inside the shortest reset pulse
-* and every cycle their gate charge lands on vcasp.
 xpout  vctrl gate_pout pshare vdda sg13_lv_pmos w=16u l=0.2u ng=10 as=4.8p ad=4.8p ps=20u pd=20u
 xpidle dump gate_pidle pshare vdda sg13_lv_pmos w=16u l=0.2u ng=10 as=4.8p ad=4.8p ps=20u pd=20u
 
@@ -27,54 +25,60 @@ xnrefc iref_n vcasn nref_s vss sg13_lv_nmos w=1.2u l=0.4u as=0.36p ad=0.36p ps=1
 
 * NMOS steering cascodes
 * L 0.4u, because at L 0.3u the sink current moved 4.5 % over vctrl 0.4 to 0.7 V at ss_cold.
-* 12u rather than 24u, to halve the gate charge that the drivers move.
 xnout  vctrl gate_nout nshare vss sg13_lv_nmos w=12u l=0.4u ng=10 as=3.6p ad=3.6p ps=15u pd=15u
 xnidle dump gate_nidle nshare vss sg13_lv_nmos w=12u l=0.4u ng=10 as=3.6p ad=3.6p ps=15u pd=15u
 
-* up drivers
-* The output gate moves one stage ahead of the idle gate on both edges, and the
-* dn side keeps the same order.
-xu1n up_1 up vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xu1p up_1 up vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xu2n up_2 up_1 vss vss sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xu2p up_2 up_1 vdda vdda sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
-xu3n up_3 up_2 vss vss sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xu3p up_3 up_2 vdda vdda sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* cascode off levels
+* voffp sits one level-diode drop above vcasp and voffn one below vcasn. Each level diode
+* carries a fixed 20 uA that ends in its bias net, so the gate charge that the drivers move from
+* the off level to the bias level only changes the diode current, and the bias net's own current
+* does not move with switching. The bias block takes the extra 20 uA out of vcasp and puts
+* it into vcasn. The diodes run at three times the cascodes' current density, so an off cascode
+* is held about 0.1 V below its threshold.
+xpoffs voffp iref_p vdda vdda sg13_lv_pmos w=32u l=2u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u
+xpoffd vcasp vcasp voffp vdda sg13_lv_pmos w=1u l=0.2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xcpoff voffp vcasp cap_cmim w=26u l=26u
+xnoffd vcasn vcasn voffn vss sg13_lv_nmos w=0.8u l=0.4u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+xnoffs voffn iref_n vss vss sg13_lv_nmos w=20u l=6u ng=4 as=6p ad=6p ps=22.4u pd=22.4u
+xcnoff voffn vcasn cap_cmim w=26u l=26u
 
-* PMOS cascode gates, inverters between vdda and vcasp
-* Strong to vcasp and weak to vdda, since about 0.3 V above vcasp already turns a cascode off.
-xpon gate_pout up_2 vcasp vss sg13_lv_nmos w=14u l=0.13u as=4.2p ad=4.2p ps=28.6u pd=28.6u
-xpoff gate_pout up_2 vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xpion gate_pidle up_3 vcasp vss sg13_lv_nmos w=14u l=0.13u as=4.2p ad=4.2p ps=28.6u pd=28.6u
-xpioff gate_pidle up_3 vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* phase splitters, the same for up and dn
+* t is the input delayed by two inverters and f its complement through one inverter and a
+* pass gate. The weak cross-coupled pair pulls their crossings together.
+xu1n up_f1 up vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xu1p up_f1 up vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xu2n up_t up_f1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xu2p up_t up_f1 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xutn up_f vdda up_f1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xutp up_f vss up_f1 vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xuxn1 up_f up_t vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xuxp1 up_f up_t vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xuxn2 up_t up_f vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xuxp2 up_t up_f vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* dn drivers
-xd1n dn_1 dn vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xd1p dn_1 dn vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xd2n dn_2 dn_1 vss vss sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xd2p dn_2 dn_1 vdda vdda sg13_lv_pmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xd3n dn_3 dn_2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xd3p dn_3 dn_2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xd1n dn_f1 dn vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xd1p dn_f1 dn vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xd2n dn_t dn_f1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xd2p dn_t dn_f1 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xdtn dn_f vdda dn_f1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xdtp dn_f vss dn_f1 vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xdxn1 dn_f dn_t vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xdxp1 dn_f dn_t vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xdxn2 dn_t dn_f vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xdxp2 dn_t dn_f vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* NMOS cascode gates, inverters between vcasn and noff
-* The PMOS pull-ups sit in their own well at vcasn, because with the well at vdda
-* the body effect left them almost off with their source at vcasn. The NMOS beside
-* each one is driven a stage later, so it never fights the pull-down.
-xnon gate_nout dn_1 vcasn vcasn sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
-xnonn gate_nout dn_2 vcasn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnoff gate_nout dn_1 noff vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xnion gate_nidle dn_2 vcasn vcasn sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
-xnionn gate_nidle dn_3 vcasn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnioff gate_nidle dn_2 noff vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* PMOS cascode gates, inverters between vcasp and voffp
+xpon   gate_pout  up_t vcasp vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xpoff  gate_pout  up_t voffp voffp sg13_lv_pmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xpion  gate_pidle up_f vcasp vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xpioff gate_pidle up_f voffp voffp sg13_lv_pmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 
-* NMOS cascode off level
-* The gates are pulled down to noff rather than vss. noff is a wide diode run below
-* threshold at 1 uA, 0.11 V (ff_hot) to 0.26 V idle and about 0.3 V while switching, so
-* the on-edge reaches the cascode threshold sooner.
-* When dump sags (up held on in DC), nshare falls to 0.07 V and the off cascode then
-* leaks 0.2 to 0.5 uA from vctrl.
-xnclamp noff noff vss vss sg13_lv_nmos w=32u l=0.13u as=9.6p ad=9.6p ps=64.6u pd=64.6u
-xnbias noff iref_p vdda vdda sg13_lv_pmos w=1.6u l=2u as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xcnoff noff vss cap_cmim w=26u l=26u
+* NMOS cascode gates, inverters between voffn and vcasn
+xnon   gate_nout  dn_f vcasn vcasn sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xnoff  gate_nout  dn_f voffn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnion  gate_nidle dn_t vcasn vcasn sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xnioff gate_nidle dn_t voffn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnonn  gate_nout  dn_t vcasn vss sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xnionn gate_nidle dn_f vcasn vss sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 
 .ends spacp_pump

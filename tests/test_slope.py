@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import MeasureError  # noqa: E402
+from slope import GATES, bias_shift, steering_skews, steering_times  # noqa: E402
+
+PERIOD = 6.4e-9
+STEP = 1e-12
+
+
+def ramp(time, at, low, high, edge=40e-12):
+    """A step from low to high centred on at, with a linear edge."""
+    return low + (high - low) * np.clip((time - at) / edge + 0.5, 0, 1)
+
+
+def gate_pair(time, turn_on, turn_off, on_level, off_level, edges=(0.0,)):
+    """Output and idle gates of one side, pulsed from turn_on to turn_off after each edge."""
+    output = np.full_like(time, off_level)
+    for edge in edges:
+        output += ramp(time, edge + turn_on, 0, on_level - off_level) + ramp(time, edge + turn_off, 0, off_level - on_level)
+    idle = on_level + off_level - output
+    return output, idle
+
+
+def side_signals(time, up, dn, edges=(0.0,)):
+    pout, pidle = gate_pair(time, *up, on_level=0.3, off_level=1.0, edges=edges)
+    nout, nidle = gate_pair(time, *dn, on_level=0.7, off_level=0.2, edges=edges)
+    return {GATES["up"][0]: pout, GATES["up"][1]: pidle, GATES["dn"][0]: nout, GATES["dn"][1]: nidle}
+
+
+def test_steering_times_of_either_kind_of_side():
+    time = np.arange(0, PERIOD, STEP)
+    pout, pidle = gate_pair(time, 1.0e-9, 1.4e-9, 0.3, 1.0)
+    nout, nidle = gate_pair(time, 1.1e-9, 1.3e-9, 0.7, 0.2)
+    assert steering_times(time, pout, pidle, -1, 0, PERIOD) == pytest.approx((1.0e-9, 1.4e-9), abs=0.5e-12)
+    assert steering_times(time, nout, nidle, 1, 0, PERIOD) == pytest.approx((1.1e-9, 1.3e-9), abs=0.5e-12)
+
+
+def test_wrong_sign_finds_no_pulse():
+    time = np.arange(0, PERIOD, STEP)
+    pout, pidle = gate_pair(time, 1.0e-9, 1.4e-9, 0.3, 1.0)
+    with pytest.raises(MeasureError):
+        steering_times(time, pout, pidle, 1, 0, PERIOD)
+
+
+def test_side_that_never_steers_fails():
+    time = np.arange(0, PERIOD, STEP)
+    with pytest.raises(MeasureError):
+        steering_times(time, np.full_like(time, 1.0), np.full_like(time, 0.3), -1, 0, PERIOD)
+
+
+def test_skews_are_dn_minus_up_at_each_edge():
+    time = np.arange(0, 3 * PERIOD, STEP)
+    edges = [PERIOD, 2 * PERIOD]
+    signals = side_signals(time, (0.30e-9, 0.60e-9), (0.32e-9, 0.59e-9), edges)
+    on, off = steering_skews(time, signals, edges)
+    assert on == pytest.approx(20e-12, abs=0.5e-12)
+    assert off == pytest.approx(-10e-12, abs=0.5e-12)
+
+
+def test_skews_change_sign_when_the_sides_swap():
+    time = np.arange(0, 2 * PERIOD, STEP)
+    edge = PERIOD
+    signals = side_signals(time, (edge + 0.32e-9, edge + 0.59e-9), (edge + 0.30e-9, edge + 0.60e-9))
+    on, off = steering_skews(time, signals, [edge])
+    assert on == pytest.approx(-20e-12, abs=0.5e-12)
+    assert off == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_skews_need_every_gate():
+    time = np.arange(0, 2 * PERIOD, STEP)
+    signals = side_signals(time, (PERIOD + 0.3e-9, PERIOD + 0.6e-9), (PERIOD + 0.3e-9, PERIOD + 0.6e-9))
+    del signals[GATES["dn"][1]]
+    with pytest.raises(MeasureError):
+        steering_skews(time, signals, [PERIOD])
+
+
+def test_bias_shift_is_switching_less_static():
+    time = np.arange(0, 40e-9, 10e-12)
+    value = 0.3 + ramp(time, 10e-9, 0, 8e-3, edge=1e-9)
+    assert bias_shift(time, value, (1e-9, 6e-9), (20e-9, 40e-9)) == pytest.approx(8e-3, rel=1e-3)
+    assert bias_shift(time, 0.6 - value + 0.3, (1e-9, 6e-9), (20e-9, 40e-9)) == pytest.approx(-8e-3, rel=1e-3)
+
+
+def test_bias_shift_needs_samples_in_both_windows():
+    time = np.arange(0, 10e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        bias_shift(time, np.zeros_like(time), (1e-9, 6e-9), (20e-9, 40e-9))
