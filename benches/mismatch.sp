@@ -35,11 +35,13 @@ xcp up dn vctrl iref_p iref_n vcasp vcasn ibuf_p ibuf_n buf_en vdda vss spacp_cp
 dc vforce 0.4 0.7 0.025
 let iup = i(vforce)
 let vhigh = v(vdda)[0]
+* a set variable outlives the plot of the run that made it
+set high = $&vhigh
 alter vup dc=0
-alter vdn dc=$&vhigh
+alter vdn dc=$high
 dc vforce 0.4 0.7 0.025
 let idn = -i(vforce)
-alter vup dc=$&vhigh
+alter vup dc=$high
 dc vforce 0.4 0.7 0.025
 let difference = i(vforce)
 let mismatch = 100 * difference / ((dc1.iup + dc2.idn) / 2)

@@ -77,9 +77,10 @@ xccn vcasn vss cap_cmim w=55u l=55u
 * with opposite signs, because the bias copies ran at drains 0.2 to 0.4 V apart.
 * The enable switch sits between the copy and its cascode, where its source is near vdda
 * and it has full gate drive, and its few mV only move the long copy's drain.
-xcpy cpy_m iref_p vdda vdda sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u
+* It is eight fingers of the pump's PMOS mirror, 40 uA, for the 1:2.5 NMOS mirror.
+xcpy cpy_m iref_p vdda vdda sg13_lv_pmos w=64u l=2u ng=8 as=19.2p ad=19.2p ps=68.8u pd=68.8u
 xcpyw cpy_s en_n cpy_m vdda sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xcpyc iref_n vcasp cpy_s vdda sg13_lv_pmos w=1.6u l=0.2u as=0.48p ad=0.48p ps=3.8u pd=3.8u
+xcpyc iref_n vcasp cpy_s vdda sg13_lv_pmos w=6.4u l=0.2u ng=4 as=1.92p ad=1.92p ps=8.8u pd=8.8u
 
 * pump mirror gates in power-down
 xrppu iref_p en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=1.6u pd=1.6u

@@ -15,13 +15,13 @@ xprefc iref_p vcasp pref_s vdda sg13_lv_pmos w=1.6u l=0.2u as=0.48p ad=0.48p ps=
 xpout  vctrl gate_pout pshare vdda sg13_lv_pmos w=16u l=0.2u ng=10 as=4.8p ad=4.8p ps=20u pd=20u
 xpidle dump gate_pidle pshare vdda sg13_lv_pmos w=16u l=0.2u ng=10 as=4.8p ad=4.8p ps=20u pd=20u
 
-* NMOS mirror, 1:10
-* 5 um fingers, 2 + 20, same common-centroid pattern as the PMOS mirror.
-* gm/ID 10 at L 6u, 0.5 % sigma on the reference
-xnref  nref_s iref_n vss vss sg13_lv_nmos w=10u l=6u ng=2 as=3p ad=3p ps=11.2u pd=11.2u
+* NMOS mirror, 1:2.5 from 40 uA
+* 5 um fingers, 8 + 20, in common centroid like the PMOS mirror. Eight reference fingers
+* cut the variance that a 1:10 reference put on the down current by four.
+xnref  nref_s iref_n vss vss sg13_lv_nmos w=40u l=6u ng=8 as=12p ad=12p ps=44.8u pd=44.8u
 xnsrc  nshare iref_n vss vss sg13_lv_nmos w=100u l=6u ng=20 as=30p ad=30p ps=112u pd=112u
-* reference cascode, one finger of the steering cascodes
-xnrefc iref_n vcasn nref_s vss sg13_lv_nmos w=1.2u l=0.4u as=0.36p ad=0.36p ps=1.8u pd=1.8u
+* reference cascode, four fingers of the steering cascodes
+xnrefc iref_n vcasn nref_s vss sg13_lv_nmos w=4.8u l=0.4u ng=4 as=1.44p ad=1.44p ps=7.2u pd=7.2u
 
 * NMOS steering cascodes
 * L 0.4u, because at L 0.3u the sink current moved 4.5 % over vctrl 0.4 to 0.7 V at ss_cold.
