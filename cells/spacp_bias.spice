@@ -33,7 +33,7 @@ xsbn ibuf_n nbias sink_bn vss sg13_lv_nmos w=3u l=5.5u as=0.9p ad=0.9p ps=3.6u p
 xwbn sink_bn en vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
 xspf pbias nbias sink_pf vss sg13_lv_nmos w=3u l=5.5u as=0.9p ad=0.9p ps=3.6u pd=3.6u
 xwpf sink_pf en vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=4.6u pd=4.6u
-* about 70 uA for the cascode bias, no precision needed
+* about 70 uA for the vcasp replica and 20 uA for the pump's voffp level diode
 xscp vcasp nbias sink_cp vss sg13_lv_nmos w=11.8u l=2u as=3.54p ad=3.54p ps=12.4u pd=12.4u
 xwcp sink_cp en vss vss sg13_lv_nmos w=32u l=0.13u as=9.6p ad=9.6p ps=32.6u pd=32.6u
 
@@ -54,8 +54,8 @@ xwln src_ln en_n vdda vdda sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=8.6u pd=
 * xrp2 is the steering cascode at the same current density. xrp1 runs in triode and
 * sets 0.25 to 0.35 V across the current devices (0.45 V at ff_hot). It is narrower than
 * a 0.2 V drop needs, because the current then moved 1 % over vctrl at ss_hot.
-* Each cycle both steering cascodes turn on and dump their gate charge into vcasp,
-* so the replica runs at about 70 uA and carries 4.5 pF.
+* The pump's level diodes return the cascode gate charge to the bias nets, so the
+* replica's current does not move with switching.
 xrp1 rep_p vcasp vdda vdda sg13_lv_pmos w=10u l=2u as=3p ad=3p ps=10.6u pd=10.6u
 xrp2 vcasp vcasp rep_p vdda sg13_lv_pmos w=12.8u l=0.2u ng=8 as=3.84p ad=3.84p ps=17.6u pd=17.6u
 xcpu vcasp en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=1.6u pd=1.6u

@@ -33,10 +33,11 @@ xnidle dump gate_nidle nshare vss sg13_lv_nmos w=12u l=0.4u ng=10 as=3.6p ad=3.6
 * carries a fixed 20 uA that ends in its bias net, so the gate charge that the drivers move from
 * the off level to the bias level only changes the diode current, and the bias net's own current
 * does not move with switching. The bias block takes the extra 20 uA out of vcasp and puts
-* it into vcasn. The diodes run at three times the cascodes' current density, so an off cascode
-* is held about 0.1 V below its threshold.
+* it into vcasn. The diodes run at three times the cascodes' current density, so an off
+* cascode's gate sits at or past its source voltage.
 xpoffs voffp iref_p vdda vdda sg13_lv_pmos w=32u l=2u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u
 xpoffd vcasp vcasp voffp vdda sg13_lv_pmos w=1u l=0.2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* holds the level while the two gates of a side swap
 xcpoff voffp vcasp cap_cmim w=26u l=26u
 xnoffd vcasn vcasn voffn vss sg13_lv_nmos w=0.8u l=0.4u as=0.24p ad=0.24p ps=2.2u pd=2.2u
 xnoffs voffn iref_n vss vss sg13_lv_nmos w=20u l=6u ng=4 as=6p ad=6p ps=22.4u pd=22.4u
@@ -68,12 +69,18 @@ xdxn2 dn_t dn_f vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd
 xdxp2 dn_t dn_f vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * PMOS cascode gates, inverters between vcasp and voffp
+* The on devices are weak so that the up side steers with the slower dn side. The off devices
+* are 5u, because wider ones kicked the gate 0.1 V past vcasp at the end of each pulse and
+* the up current ended the overlap at up to 240 uA.
 xpon   gate_pout  up_t vcasp vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xpoff  gate_pout  up_t voffp voffp sg13_lv_pmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xpion  gate_pidle up_f vcasp vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xpioff gate_pidle up_f voffp voffp sg13_lv_pmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 
 * NMOS cascode gates, inverters between voffn and vcasn
+* The PMOS on devices sit in their own well at vcasn. The NMOS beside each one closes the
+* last part of the swing at the fast corners, where the PMOS alone left the down current
+* still rising at the end of the overlap.
 xnon   gate_nout  dn_f vcasn vcasn sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xnoff  gate_nout  dn_f voffn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xnion  gate_nidle dn_t vcasn vcasn sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
