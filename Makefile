@@ -8,9 +8,9 @@ export PDK ?= ihp-sg13g2
 TABLES := $(foreach kind,nmos pmos,$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/gmid_$(kind)_$(corner).csv)) \
 	$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/delay_inv_$(corner).csv)
 
-.PHONY: all setup tables seq demo unit signoff test clean
+.PHONY: all setup tables seq layout layout-plot demo unit signoff test clean
 
-all: tables seq
+all: tables seq layout
 
 setup: build/.setup
 
@@ -36,6 +36,17 @@ build/seq/spacp_seq.json: rtl/spacp_seq.sv flow/synth.tcl
 build/seq/spacp_seq.spice: build/seq/spacp_seq.json flow/seq_spice.py
 	$(PYTHON) flow/seq_spice.py $< $@
 
+# drawn pump core from its gdstk script, with the kit's PCells cached in build/layout/pcells
+layout: build/layout/spacp_cp.gds
+
+build/layout/spacp_cp.gds: layout/spacp_cp.py layout/pcell.py | build/.setup
+	$(PYTHON) layout/spacp_cp.py --out $@
+
+layout-plot: doc/spacp_cp_layout.png
+
+doc/spacp_cp_layout.png: build/layout/spacp_cp.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
 # the main job: the whole macro wakes and locks at tt
 demo: setup seq
 	signoff sim signoff/spacp.toml lock --corner tt
@@ -45,6 +56,7 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
+	signoff run signoff/spacp_cp.toml
 	signoff run signoff/spacp.toml
 
 test: setup all unit signoff

@@ -8,6 +8,4 @@ Xbuf vctrl dump ibuf_p ibuf_n buf_en vdda vss spacp_buf
 * It is the buffer's dominant pole. A 100 uA single-side pulse of 500 ps moves dump by at most 32 mV.
 Xcdump dump vss cap_cmim w=32u l=32u
 
-* route estimate, pump to buffer
-Cwire_dump dump vss 10f
 .ends spacp_cp
