@@ -137,8 +137,8 @@ RESISTORS = {"XRn": ("ibuf_p", "nbias", 0.5, 35), "XRp": ("pbias", "ibuf_n", 0.5
 # placement, left to right
 TOP_ROW = ["XMinv1p", "XMinv2p", "XMoff_pbias", "XMoff_cas_p", "XMoff_mirror", "XMpref", "XMtail_p_en", "XMtail_p",
            "ppair", "XMtop_left", "XMtop_right", "XMcas_p_left", "XMcas_p_right",
-           "xu1p", "xu2p", "xu3p", "xpoff", "xpioff", "xd1p", "xd2p", "xd3p", "xnbias",
-           "xpidle", "xpout", "xprefc", "pmirror", "|", "xnon", "xnion", "|", "resistors"]
+           "xu1p", "xu2p", "xu3p", "xpoff", "xpioff", "xd1p", "xd2p", "xd3p", "|", "xnon", "xnion", "|", "xnbias",
+           "xpidle", "xpout", "xprefc", "pmirror", "|", "resistors"]
 BOTTOM_ROW = ["XMinv1n", "XMinv2n", "XMoff_nbias", "XMoff_cas_n", "XMnref", "XMtail_n", "XMtail_n_en", "npair",
               "XMcas_n_left", "XMcas_n_right", "XMsink_left", "XMsink_right", "XMsink_en",
               "xu1n", "xu2n", "xu3n", "xpon", "xpion", "xd1n", "xd2n", "xd3n", "xnonn", "xnoff", "xnionn", "xnioff",
@@ -180,6 +180,20 @@ def shapes(cell, layer):
                    if (polygon.layer, polygon.datatype) == layer})
 
 
+def assign_strips(name, finger_devices, devices, source):
+    """Net of every source/drain strip: sources on alternate strips, a dummy's strips on the source."""
+    fingers = len(finger_devices)
+    parity = 1 if finger_devices[0] is None else 0
+    nets = [source if index % 2 == parity else None for index in range(fingers + 1)]
+    for index, owner in enumerate(finger_devices):
+        strip = index if index % 2 != parity else index + 1
+        drain = source if owner is None else devices[owner][0]
+        if nets[strip] not in (None, drain):
+            raise ValueError(f"{name}: strip {strip} is shared by {nets[strip]} and {drain}")
+        nets[strip] = drain
+    return nets
+
+
 class Group:
     """One diffusion of fingers with its straps: drains and sources below, gates above, in local coordinates."""
 
@@ -199,16 +213,7 @@ def mos_group(made, cache, name, kind, finger_w, l, finger_devices, devices, sou
     top = max(box[1][1] for box in shapes(device, ACTIV))
     assert len(strips) == fingers + 1 and len(gates) == fingers, (name, len(strips), len(gates))
 
-    # strip nets: sources on alternate strips, dummies shorted to the source
-    parity = 1 if finger_devices[0] is None else 0
-    strip_nets = [source if index % 2 == parity else None for index in range(fingers + 1)]
-    for index, owner in enumerate(finger_devices):
-        drain = source if owner is None else devices[owner][0]
-        for strip in (index, index + 1):
-            if strip_nets[strip] is None:
-                strip_nets[strip] = drain
-            elif strip % 2 != parity and strip_nets[strip] != drain:
-                raise SystemExit(f"{name}: strip {strip} is shared by drains {strip_nets[strip]} and {drain}")
+    strip_nets = assign_strips(name, finger_devices, devices, source)
     gate_nets = [dummy_gate if owner is None else devices[owner][1] for owner in finger_devices]
 
     width = max(strips) + 0.3
@@ -216,18 +221,21 @@ def mos_group(made, cache, name, kind, finger_w, l, finger_devices, devices, sou
     x0, x1 = -0.4, max(width + 0.4, (slots + 1) * PITCH + 0.4)
 
     # drain and source straps below the device
+    # A mirror's source strap is wide, so that the fingers along it see the same source voltage.
     straps = []
-    levels = list(dict.fromkeys(strip_nets))
-    for level, net in enumerate(levels):
-        y = -0.55 - PITCH * level
+    y = -0.4
+    for net in dict.fromkeys(strip_nets):
+        half = 0.75 if ring and net == source else WIRE / 2
+        y -= half
         for x, strip_net in zip(strips, strip_nets):
             if strip_net == net:
                 rect(cell, METAL1, x - 0.08, y, x + 0.08, 0.1)
                 rect(cell, METAL1, x - 0.13, y - 0.155, x + 0.13, y + 0.155)
                 square(cell, VIA1, x, y, VIA)
-        rect(cell, METAL2, x0, y - WIRE / 2, x1, y + WIRE / 2)
+        rect(cell, METAL2, x0, y - half, x1, y + half)
         straps.append((net, y, x0, x1))
-    bottom = -0.55 - PITCH * (len(levels) - 1) - WIRE / 2
+        y -= half + PITCH - WIRE
+    bottom = y + PITCH - WIRE
 
     # gate straps above the device, one level for each gate net
     gate_levels = list(dict.fromkeys(gate_nets))
@@ -384,7 +392,7 @@ def build(out):
         for name, x in places:
             for net, _, x0, x1 in groups[name].straps:
                 reach(net, x + x0, x + x1)
-    cap_places, x = [], width + 2.0
+    cap_places, x = [], top_width + 2.0
     for name, (plate, bottom_plate, side) in CAPACITORS.items():
         cap_places.append((name, x, plate, bottom_plate, side))
         reach(plate, x + 3.0 - 1.0, x + 3.0 + 1.0)
@@ -435,9 +443,11 @@ def build(out):
     def drop(net, x0, x1, y):
         track = track_y[net]
         low, high = min(y, track), max(y, track)
-        # slots on one grid for the whole block, so that a drop blocks one slot of another group at most
+        # Slots are on one grid for the whole block, so that a drop blocks one slot of another group at most.
+        # The one nearest the strap's middle is taken, to keep a matched group's currents symmetric.
         first = int((x0 + 0.25) / PITCH + 0.999)
-        for slot in range(first, int((x1 - 0.25) / PITCH) + 1):
+        slots = sorted(range(first, int((x1 - 0.25) / PITCH) + 1), key=lambda slot: abs(slot * PITCH - (x0 + x1) / 2))
+        for slot in slots:
             x = snap(slot * PITCH)
             if free(x, low, high):
                 drops.append((x, low, high))
