@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
-"""Layout of spacp_cp (pump, dump buffer and dump capacitor) on IHP SG13G2, written to build/layout/spacp_cp.gds.
-
-Devices are the kit's PCells, made by KLayout one at a time and cached by their parameters. This script only
-places them and draws the wiring: PMOS in a row above a routing channel, NMOS in a mirrored row below it, one
-Metal4 track per net in the channel, and a Metal3 drop from every device strap to its track.
-"""
+"""Draws spacp_cp from the kit's PCells: PMOS above a routing channel, NMOS mirrored below it."""
 
 import argparse
 import json
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -114,23 +108,33 @@ BUFFER = [
 
 # Matched groups, one diffusion each, finger by finger from left to right: a device's name, or None for a dummy.
 # The reference's two fingers share one drain strip, so they sit together at the centre (C10 R2 C10).
-MIRROR_FINGERS = [None] + ["src"] * 10 + ["ref"] * 2 + ["src"] * 10 + [None]
+def mirror(reference, current):
+    return [None] + [current] * 10 + [reference] * 2 + [current] * 10 + [None]
+
+
+def interleaved(first, second, pattern):
+    """Pairs of fingers in the order of pattern (a for first, b for second), between dummies."""
+    return [None] + [{"a": first, "b": second}[unit] for unit in pattern for _ in range(2)] + [None]
+
+
 MATCHED = {
     "pmirror": dict(kind="pmos", finger_w=8, l=2, ring="vdda", source="vdda", dummy_gate="vdda",
-                    devices={"ref": ("pref_s", "iref_p"), "src": ("pshare", "iref_p")}, fingers=MIRROR_FINGERS),
+                    devices={"xpref": ("pref_s", "iref_p"), "xpsrc": ("pshare", "iref_p")},
+                    fingers=mirror("xpref", "xpsrc")),
     "nmirror": dict(kind="nmos", finger_w=5, l=6, ring="vss", source="vss", dummy_gate="vss",
-                    devices={"ref": ("nref_s", "iref_n"), "src": ("nshare", "iref_n")}, fingers=MIRROR_FINGERS),
-    # input pairs in ABBA order, pairs of fingers sharing a drain
+                    devices={"xnref": ("nref_s", "iref_n"), "xnsrc": ("nshare", "iref_n")},
+                    fingers=mirror("xnref", "xnsrc")),
+    # input pairs in common centroid
     "ppair": dict(kind="pmos", finger_w=8, l=0.5, ring=None, source="tail_p", dummy_gate="tail_p",
-                  devices={"a": ("fold_bottom_left", "vctrl"), "b": ("fold_bottom_right", "dump")},
-                  fingers=[None] + [f for unit in "abbaabba" for f in (unit, unit)] + [None]),
+                  devices={"XMin_p_plus": ("fold_bottom_left", "vctrl"), "XMin_p_minus": ("fold_bottom_right", "dump")},
+                  fingers=interleaved("XMin_p_plus", "XMin_p_minus", "abbaabba")),
     "npair": dict(kind="nmos", finger_w=6, l=0.5, ring=None, source="tail_n", dummy_gate="tail_n",
-                  devices={"a": ("fold_top_left", "vctrl"), "b": ("fold_top_right", "dump")},
-                  fingers=[None] + [f for unit in "abba" for f in (unit, unit)] + [None]),
+                  devices={"XMin_n_plus": ("fold_top_left", "vctrl"), "XMin_n_minus": ("fold_top_right", "dump")},
+                  fingers=interleaved("XMin_n_plus", "XMin_n_minus", "abba")),
 }
 
 # capacitors: top plate net, bottom plate net, side in um
-CAPACITORS = {"xcdump": ("dump", "vss", 32), "xcnoff": ("noff", "vss", 26)}
+CAPACITORS = {"Xcdump": ("dump", "vss", 32), "xcnoff": ("noff", "vss", 26)}
 # resistors: ends, poly width and length
 RESISTORS = {"XRn": ("ibuf_p", "nbias", 0.5, 35), "XRp": ("pbias", "ibuf_n", 0.5, 31)}
 
@@ -143,6 +147,17 @@ BOTTOM_ROW = ["XMinv1n", "XMinv2n", "XMoff_nbias", "XMoff_cas_n", "XMnref", "XMt
               "XMcas_n_left", "XMcas_n_right", "XMsink_left", "XMsink_right", "XMsink_en",
               "xu1n", "xu2n", "xu3n", "xpon", "xpion", "xd1n", "xd2n", "xd3n", "xnonn", "xnoff", "xnionn", "xnioff",
               "xnclamp", "xnidle", "xnout", "xnrefc", "nmirror"]
+
+
+def schematic_devices():
+    """Device names in the schematic of the core and its two blocks."""
+    names = []
+    for name in ("spacp_cp", "spacp_pump", "spacp_buf"):
+        for line in (ROOT / f"cells/{name}.spice").read_text().splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX" and not any(word.startswith("spacp_") for word in words):
+                names.append(words[0])
+    return names
 
 
 def snap(value):
@@ -195,11 +210,10 @@ def assign_strips(name, finger_devices, devices, source):
 
 
 class Group:
-    """One diffusion of fingers with its straps: drains and sources below, gates above, in local coordinates."""
+    """A placed unit in its own coordinates: its cell, outline, Metal2 straps (net, y, x0, x1) and well net."""
 
-    def __init__(self, name, kind, box, straps, well):
-        self.name, self.kind, self.box, self.straps, self.well = name, kind, box, straps, well
-        self.cell = None
+    def __init__(self, cell, box, straps, well):
+        self.cell, self.box, self.straps, self.well = cell, box, straps, well
 
 
 def mos_group(made, cache, name, kind, finger_w, l, finger_devices, devices, source, dummy_gate, ring):
@@ -258,9 +272,7 @@ def mos_group(made, cache, name, kind, finger_w, l, finger_devices, devices, sou
     well = None
     if kind == "pmos":
         well = "vdda" if ring is None else ring
-    group = Group(name, kind, box, straps, well)
-    group.cell = cell
-    return group
+    return Group(cell, box, straps, well)
 
 
 def guard_ring(cell, kind, box, net, straps):
@@ -307,7 +319,7 @@ def resistors(made, cache):
     cell = gdstk.Cell("resistors")
     straps, x = [], 0.0
     lower_levels, upper_levels = [], []
-    for index, (name, (end_a, end_b, w, length)) in enumerate(RESISTORS.items()):
+    for end_a, end_b, w, length in RESISTORS.values():
         device = pcell(made, cache, "rppd", {"w": um(w), "l": um(length), "b": "0"})
         cell.add(gdstk.Reference(device, (x, 0)))
         heads = shapes(device, METAL1)
@@ -331,9 +343,7 @@ def resistors(made, cache):
     bottom = min(strap[1] for strap in straps) - WIRE / 2
     top = max(strap[1] for strap in straps) + WIRE / 2
     box = guard_ring(cell, "nmos", [x0, bottom, x1, top], "vss", straps)
-    group = Group("resistors", "res", box, straps, None)
-    group.cell = cell
-    return group
+    return Group(cell, box, straps, None)
 
 
 def build(out):
@@ -360,10 +370,11 @@ def build(out):
             group.box = guard_ring(group.cell, "pmos", group.box, "vcasn", group.straps)
             group.well = "vcasn"
         groups[name] = group
-    drawn_in_groups = {"xpref", "xpsrc", "xnref", "xnsrc", "XMin_n_plus", "XMin_n_minus", "XMin_p_plus", "XMin_p_minus"}
-    missing = set(entries) - set(groups) - drawn_in_groups
-    if missing:
-        raise SystemExit(f"not placed: {sorted(missing)}")
+    # every device of the schematic drawn exactly once
+    drawn = [name for name in groups if name in entries] + [name for spec in MATCHED.values() for name in spec["devices"]]
+    drawn += list(CAPACITORS) + list(RESISTORS)
+    if sorted(drawn) != sorted(schematic_devices()):
+        raise SystemExit(f"layout and schematic differ in devices: {sorted(set(drawn) ^ set(schematic_devices()))}")
 
     # rows: x positions from the left, after a column for the tap drops
     def place(row):
@@ -396,7 +407,7 @@ def build(out):
     for name, (plate, bottom_plate, side) in CAPACITORS.items():
         cap_places.append((name, x, plate, bottom_plate, side))
         reach(plate, x + 3.0 - 1.0, x + 3.0 + 1.0)
-        reach(bottom_plate, x + side - 4.0, x + side - 2.0)
+        reach(bottom_plate, x + side - 2.0, x + side)
         x += side + 4.0
     reach("vss", 0.6, 0.6)
     reach("vdda", 1.8, 1.8)
@@ -492,7 +503,7 @@ def build(out):
     for name, x, plate, bottom_plate, side in cap_places:
         device = pcell(made, cache, "cmim", {"w": um(side), "l": um(side)})
         top.add(gdstk.Reference(device, (x, cap_y)))
-        lead, track = x + side - 3.0, track_y[bottom_plate]
+        lead, track = x + side - 1.0, track_y[bottom_plate]
         rect(top, METAL5, lead - 0.5, track - 0.3, lead + 0.5, cap_y)
         square(top, VIA4, lead, track, VIA)
         spans[bottom_plate] = [min(spans[bottom_plate][0], lead), max(spans[bottom_plate][1], lead)]

@@ -25,7 +25,7 @@ def test_matched_groups_share_a_centroid_and_end_in_dummies(name):
 
 def test_mirror_ratio_is_ten():
     fingers = layout.MATCHED["nmirror"]["fingers"]
-    assert fingers.count("src") == 10 * fingers.count("ref") == 20
+    assert fingers.count("xnsrc") == 10 * fingers.count("xnref") == 20
 
 
 def test_strips_alternate_source_and_drains():
