@@ -32,7 +32,9 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
 # wiring pitches
-PITCH = 0.6          # straps, drops and tracks
+PITCH = 0.6          # straps, and the grid of drops
+DROP = 1.2           # between a driver's drops, to keep its input and output apart
+TRACK = 1.0          # channel tracks, wider to cut the coupling between switching nets
 WIRE = 0.3
 VIA = 0.19
 GAP = 1.0            # between neighbouring groups
@@ -78,6 +80,8 @@ DRIVERS = [
     ("xnioff", "nmos", 2, 0.13, 1, "gate_nidle", "dn_2", "noff", "vss"),
     ("xnclamp", "nmos", 32, 0.13, 4, "noff", "noff", "vss", "vss"),
 ]
+
+DRIVER_NAMES = {entry[0] for entry in DRIVERS}
 
 BUFFER = [
     ("XMinv1p", "pmos", 1, 0.13, 1, "en_b", "buf_en", "vdda", "vdda"),
@@ -232,7 +236,7 @@ def mos_group(made, cache, name, kind, finger_w, l, finger_devices, devices, sou
 
     width = max(strips) + 0.3
     slots = len(set(strip_nets)) + len(set(gate_nets)) + (1 if ring else 0)
-    x0, x1 = -0.4, max(width + 0.4, (slots + 1) * PITCH + 0.4)
+    x0, x1 = -0.4, max(width + 0.4, (slots + 1.5) * (DROP if name in DRIVER_NAMES else PITCH) + 0.4)
 
     # drain and source straps below the device
     # A mirror's source strap is wide, so that the fingers along it see the same source voltage.
@@ -418,22 +422,24 @@ def build(out):
         for name, _ in places:
             for net, *_ in groups[name].straps:
                 rows.setdefault(net, set()).add(row)
-    order = {"bottom": 0, "both": 1, "top": 2}
+    order = {"bottom": 0, "both": 1, "quiet": 2, "top": 3}
+    quiet = {"dump": 0, "vss": 1, "vctrl": 2, "vdda": 3}
     lines = []
     for net in sorted(nets, key=lambda one: nets[one][0]):
         used = rows.get(net, {"top"})
-        side = "both" if len(used) == 2 else next(iter(used))
+        side = "quiet" if net in quiet else "both" if len(used) == 2 else next(iter(used))
         low, high = nets[net]
         for line in lines:
-            if line["side"] == side and line["end"] + 1.5 < low:
+            if line["side"] == side != "quiet" and line["end"] + 1.5 < low:
                 line["nets"].append(net)
                 line["end"] = high
                 break
         else:
             lines.append({"nets": [net], "end": high, "side": side})
-    lines.sort(key=lambda line: order[line["side"]])
-    track_y = {net: PITCH * (index + 1) for index, line in enumerate(lines) for net in line["nets"]}
-    channel_top = PITCH * (len(lines) + 1) + 0.3
+    # vctrl runs between the supply tracks, and dump beside vss, away from the switching nets
+    lines.sort(key=lambda line: (order[line["side"]], quiet.get(line["nets"][0], 0)))
+    track_y = {net: TRACK * (index + 1) for index, line in enumerate(lines) for net in line["nets"]}
+    channel_top = TRACK * (len(lines) + 1)
 
     top = gdstk.Cell("spacp_cp")
     top_base = channel_top - min(groups[name].box[1] for name, _ in top_places)
@@ -447,11 +453,11 @@ def build(out):
     drops = []
     spans = {net: [1e9, -1e9] for net in nets}
 
-    def free(x, low, high):
-        return all(abs(x - other) >= PITCH - 1e-6 or high < other_low - 0.4 or low > other_high + 0.4
-                   for other, other_low, other_high in drops)
+    def free(x, low, high, space):
+        return all(abs(x - other) >= max(space, other_space) - 1e-6 or high < other_low - 0.4 or low > other_high + 0.4
+                   for other, other_low, other_high, other_space in drops)
 
-    def drop(net, x0, x1, y):
+    def drop(net, x0, x1, y, space=PITCH):
         track = track_y[net]
         low, high = min(y, track), max(y, track)
         # Slots are on one grid for the whole block, so that a drop blocks one slot of another group at most.
@@ -460,8 +466,8 @@ def build(out):
         slots = sorted(range(first, int((x1 - 0.25) / PITCH) + 1), key=lambda slot: abs(slot * PITCH - (x0 + x1) / 2))
         for slot in slots:
             x = snap(slot * PITCH)
-            if free(x, low, high):
-                drops.append((x, low, high))
+            if free(x, low, high, space):
+                drops.append((x, low, high, space))
                 rect(top, METAL3, x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
                 square(top, VIA2, x, y, VIA)
                 square(top, VIA3, x, track, VIA)
@@ -472,10 +478,10 @@ def build(out):
 
     for name, x in top_places:
         for net, y, x0, x1 in groups[name].straps:
-            drop(net, x + x0, x + x1, top_base + y)
+            drop(net, x + x0, x + x1, top_base + y, DROP if name in DRIVER_NAMES else PITCH)
     for name, x in bottom_places:
         for net, y, x0, x1 in groups[name].straps:
-            drop(net, x + x0, x + x1, bottom_base - y)
+            drop(net, x + x0, x + x1, bottom_base - y, DROP if name in DRIVER_NAMES else PITCH)
 
     # row taps: n+ along the top of each vdda well, p+ along the bottom of the NMOS row
     top_tap_y = top_base + max(groups[name].box[3] for name, _ in top_places if groups[name].well == "vdda") + 0.8
@@ -527,7 +533,7 @@ def build(out):
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"spacp_cp: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(lines)} tracks, {len(drops)} drops")
+    print(f"spacp_cp: {x1 - x0:.1f} x {y1 - y0:.1f} um, rows {top_width:.1f} and {bottom_width:.1f} um, {len(lines)} tracks")
 
 
 if __name__ == "__main__":
