@@ -154,14 +154,34 @@ BOTTOM_ROW = ["XMinv1n", "XMinv2n", "XMoff_nbias", "XMoff_cas_n", "XMnref", "XMt
 
 
 def schematic_devices():
-    """Device names in the schematic of the core and its two blocks."""
-    names = []
+    """{name: (model, w, l, nets)} of every device in the schematic of the core and its two blocks."""
+    devices = {}
     for name in ("spacp_cp", "spacp_pump", "spacp_buf"):
         for line in (ROOT / f"cells/{name}.spice").read_text().splitlines():
             words = line.split()
-            if words and words[0][0] in "xX" and not any(word.startswith("spacp_") for word in words):
-                names.append(words[0])
-    return names
+            if not words or words[0][0] not in "xX" or any(word.startswith("spacp_") for word in words):
+                continue
+            nets = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=") for word in words if "=" in word)
+            devices[words[0]] = (nets[-1], params.get("w"), params.get("l"), nets[:-1])
+    return devices
+
+
+def drawn_devices():
+    """The same for the drawn devices, from the tables above."""
+    devices = {}
+    for name, kind, w, l, _, drain, gate, source, body in PUMP + DRIVERS + BUFFER:
+        devices[name] = (f"sg13_lv_{kind}", um(w), um(l), [drain, gate, source, body])
+    for spec in MATCHED.values():
+        body = "vdda" if spec["kind"] == "pmos" else "vss"
+        for name, (drain, gate) in spec["devices"].items():
+            w = snap(spec["finger_w"] * spec["fingers"].count(name))
+            devices[name] = (f"sg13_lv_{spec['kind']}", um(w), um(spec["l"]), [drain, gate, spec["source"], body])
+    for name, (plate, bottom_plate, side) in CAPACITORS.items():
+        devices[name] = ("cap_cmim", um(side), um(side), [plate, bottom_plate])
+    for name, (end_a, end_b, w, length) in RESISTORS.items():
+        devices[name] = ("rppd", um(w), um(length), [end_a, end_b, "vss"])
+    return devices
 
 
 def snap(value):
@@ -374,11 +394,13 @@ def build(out):
             group.box = guard_ring(group.cell, "pmos", group.box, "vcasn", group.straps)
             group.well = "vcasn"
         groups[name] = group
-    # every device of the schematic drawn exactly once
-    drawn = [name for name in groups if name in entries] + [name for spec in MATCHED.values() for name in spec["devices"]]
-    drawn += list(CAPACITORS) + list(RESISTORS)
-    if sorted(drawn) != sorted(schematic_devices()):
-        raise SystemExit(f"layout and schematic differ in devices: {sorted(set(drawn) ^ set(schematic_devices()))}")
+    # every device of the schematic drawn once, with its size and nets
+    wanted, drawn = schematic_devices(), drawn_devices()
+    if missing := sorted(set(entries) - set(groups)):
+        raise SystemExit(f"not placed in a row: {missing}")
+    if differ := sorted(name for name in set(wanted) | set(drawn) if wanted.get(name) != drawn.get(name)):
+        raise SystemExit("the tables differ from the schematic in: "
+                         + "; ".join(f"{name} {wanted.get(name)} drawn {drawn.get(name)}" for name in differ))
 
     # rows: x positions from the left, after a column for the tap drops
     def place(row):

@@ -44,3 +44,15 @@ def test_two_drains_on_one_strip_fail(fingers):
     devices = {"a": ("left", "in"), "b": ("right", "in")}
     with pytest.raises(ValueError):
         layout.assign_strips("bad", fingers, devices, "tail")
+
+
+def test_tables_match_the_schematic():
+    assert layout.drawn_devices() == layout.schematic_devices()
+
+
+def test_a_resized_driver_is_seen(monkeypatch):
+    drivers = list(layout.DRIVERS)
+    name, kind, w, *rest = drivers[0]
+    drivers[0] = (name, kind, 2 * w, *rest)
+    monkeypatch.setattr(layout, "DRIVERS", drivers)
+    assert layout.drawn_devices()[name] != layout.schematic_devices()[name]
