@@ -39,7 +39,7 @@ build/seq/spacp_seq.spice: build/seq/spacp_seq.json flow/seq_spice.py
 # drawn pump core from its gdstk script, with the kit's PCells cached in build/layout/pcells
 layout: build/layout/spacp_cp.gds
 
-build/layout/spacp_cp.gds: layout/spacp_cp.py layout/pcell.py | build/.setup
+build/layout/spacp_cp.gds: layout/spacp_cp.py layout/pcell.py cells/spacp_cp.spice cells/spacp_pump.spice cells/spacp_buf.spice | build/.setup
 	$(PYTHON) layout/spacp_cp.py --out $@
 
 layout-plot: doc/spacp_cp_layout.png

@@ -376,6 +376,14 @@ def build(out):
     made = {}
     entries = {entry[0]: entry for entry in PUMP + DRIVERS + BUFFER}
 
+    # every device of the schematic drawn once, with its size and nets
+    wanted, drawn = schematic_devices(), drawn_devices()
+    if differ := sorted(name for name in set(wanted) | set(drawn) if wanted.get(name) != drawn.get(name)):
+        raise SystemExit("the tables differ from the schematic in: "
+                         + "; ".join(f"{name} {wanted.get(name)} drawn {drawn.get(name)}" for name in differ))
+    if missing := sorted(set(entries) - set(TOP_ROW + BOTTOM_ROW)):
+        raise SystemExit(f"not placed in a row: {missing}")
+
     # groups
     groups = {}
     for name in TOP_ROW + BOTTOM_ROW:
@@ -394,13 +402,6 @@ def build(out):
             group.box = guard_ring(group.cell, "pmos", group.box, "vcasn", group.straps)
             group.well = "vcasn"
         groups[name] = group
-    # every device of the schematic drawn once, with its size and nets
-    wanted, drawn = schematic_devices(), drawn_devices()
-    if missing := sorted(set(entries) - set(groups)):
-        raise SystemExit(f"not placed in a row: {missing}")
-    if differ := sorted(name for name in set(wanted) | set(drawn) if wanted.get(name) != drawn.get(name)):
-        raise SystemExit("the tables differ from the schematic in: "
-                         + "; ".join(f"{name} {wanted.get(name)} drawn {drawn.get(name)}" for name in differ))
 
     # rows: x positions from the left, after a column for the tap drops
     def place(row):
