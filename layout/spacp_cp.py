@@ -260,19 +260,28 @@ def mos_group(made, cache, name, kind, finger_w, l, finger_devices, devices, sou
 
     # drain and source straps below the device
     # A mirror's source strap is wide, so that the fingers along it see the same source voltage.
+    # Each strap reaches only its own strips, with room for a drop, to keep its capacitance down.
+    def extent(xs):
+        if name in DRIVER_NAMES:
+            return x0, x1
+        middle, half_width = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.4, 1.5)
+        return max(x0, middle - half_width), min(x1, middle + half_width)
+
     straps = []
     y = -0.4
     for net in dict.fromkeys(strip_nets):
-        half = 0.75 if ring and net == source else WIRE / 2
+        wide = ring and net == source
+        half = 0.75 if wide else WIRE / 2
         y -= half
-        for x, strip_net in zip(strips, strip_nets):
-            if strip_net == net:
-                rect(cell, METAL1, x - 0.08, y, x + 0.08, 0.1)
-                rect(cell, METAL1, x - 0.13, y - 0.155, x + 0.13, y + 0.155)
-                square(cell, VIA1, x, y, VIA)
-        rect(cell, METAL2, x0, y - half, x1, y + half)
-        straps.append((net, y, x0, x1))
-        y -= half + PITCH - WIRE
+        xs = [x for x, strip_net in zip(strips, strip_nets) if strip_net == net]
+        for x in xs:
+            rect(cell, METAL1, x - 0.08, y, x + 0.08, 0.1)
+            rect(cell, METAL1, x - 0.13, y - 0.155, x + 0.13, y + 0.155)
+            square(cell, VIA1, x, y, VIA)
+        left, right = extent(xs)
+        rect(cell, METAL2, left, y - half, right, y + half)
+        straps.append((net, y, left, right))
+        y -= half + PITCH - WIRE + (PITCH if wide else 0)
     bottom = y + PITCH - WIRE
 
     # gate straps above the device, one level for each gate net
@@ -286,8 +295,9 @@ def mos_group(made, cache, name, kind, finger_w, l, finger_devices, devices, sou
             square(cell, CONT, x, y, 0.16)
             square(cell, VIA1, x, y, VIA)
         rect(cell, METAL1, min(xs) - 0.2, y - 0.13, max(xs) + 0.2, y + 0.13)
-        rect(cell, METAL2, x0, y - WIRE / 2, x1, y + WIRE / 2)
-        straps.append((net, y, x0, x1))
+        left, right = extent(xs)
+        rect(cell, METAL2, left, y - WIRE / 2, right, y + WIRE / 2)
+        straps.append((net, y, left, right))
     upper = top + 0.45 + PITCH * (len(gate_levels) - 1) + WIRE / 2
 
     box = [x0, bottom, x1, upper]
@@ -480,31 +490,38 @@ def build(out):
         return all(abs(x - other) >= max(space, other_space) - 1e-6 or high < other_low - 0.4 or low > other_high + 0.4
                    for other, other_low, other_high, other_space in drops)
 
-    def drop(net, x0, x1, y, space=PITCH):
+    def drop(net, x0, x1, y, space=PITCH, outline=None):
         track = track_y[net]
         low, high = min(y, track), max(y, track)
         # Slots are on one grid for the whole block, so that a drop blocks one slot of another group at most.
-        # The one nearest the strap's middle is taken, to keep a matched group's currents symmetric.
-        first = int((x0 + 0.25) / PITCH + 0.999)
-        slots = sorted(range(first, int((x1 - 0.25) / PITCH) + 1), key=lambda slot: abs(slot * PITCH - (x0 + x1) / 2))
-        for slot in slots:
+        # The one nearest the strap's middle is taken, to keep a matched group's currents symmetric. Failing
+        # that, the strap is lengthened to a slot elsewhere in its group's outline.
+        def slots(left, right):
+            first = int((left + 0.25) / PITCH + 0.999)
+            return sorted(range(first, int((right - 0.25) / PITCH) + 1), key=lambda slot: abs(slot * PITCH - (x0 + x1) / 2))
+
+        candidates = slots(x0, x1) + (slots(*outline) if outline else [])
+        for slot in candidates:
             x = snap(slot * PITCH)
             if free(x, low, high, space):
                 drops.append((x, low, high, space))
                 rect(top, METAL3, x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
                 square(top, VIA2, x, y, VIA)
                 square(top, VIA3, x, track, VIA)
+                if not x0 <= x <= x1:
+                    rect(top, METAL2, min(x - WIRE / 2, x0), y - WIRE / 2, max(x + WIRE / 2, x1), y + WIRE / 2)
                 spans[net][0] = min(spans[net][0], x)
                 spans[net][1] = max(spans[net][1], x)
                 return
         raise SystemExit(f"no free drop for {net} at y {y:.2f} between x {x0:.2f} and {x1:.2f}")
 
-    for name, x in top_places:
-        for net, y, x0, x1 in groups[name].straps:
-            drop(net, x + x0, x + x1, top_base + y, DROP if name in DRIVER_NAMES else PITCH)
-    for name, x in bottom_places:
-        for net, y, x0, x1 in groups[name].straps:
-            drop(net, x + x0, x + x1, bottom_base - y, DROP if name in DRIVER_NAMES else PITCH)
+    # short straps first, since they have the fewest slots
+    for places, to_global in ((top_places, lambda y: top_base + y), (bottom_places, lambda y: bottom_base - y)):
+        for name, x in places:
+            group = groups[name]
+            outline = (x + group.box[0] + 0.3, x + group.box[2] - 0.3)
+            for net, y, x0, x1 in sorted(group.straps, key=lambda strap: strap[3] - strap[2]):
+                drop(net, x + x0, x + x1, to_global(y), DROP if name in DRIVER_NAMES else PITCH, outline)
 
     # row taps: n+ along the top of each vdda well, p+ along the bottom of the NMOS row
     top_tap_y = top_base + max(groups[name].box[3] for name, _ in top_places if groups[name].well == "vdda") + 0.8
