@@ -142,7 +142,7 @@ CAPACITORS = {"Xcdump": ("dump", "vss", 32), "xcnoff": ("noff", "vss", 26)}
 # resistors: ends, poly width and length
 RESISTORS = {"XRn": ("ibuf_p", "nbias", 0.5, 35), "XRp": ("pbias", "ibuf_n", 0.5, 31)}
 
-# placement, left to right
+# placement, left to right, with | between wells of different nets
 TOP_ROW = ["XMinv1p", "XMinv2p", "XMoff_pbias", "XMoff_cas_p", "XMoff_mirror", "XMpref", "XMtail_p_en", "XMtail_p",
            "ppair", "XMtop_left", "XMtop_right", "XMcas_p_left", "XMcas_p_right",
            "xu1p", "xu2p", "xu3p", "xpoff", "xpioff", "xd1p", "xd2p", "xd3p", "|", "xnon", "xnion", "|", "xnbias",
