@@ -450,11 +450,12 @@ def build(out):
     reach("vdda", 1.8, 1.8)
 
     # tracks, shared by nets whose spans do not overlap: the bottom row's own nets lowest, the top row's highest
-    rows = {}
-    for row, places in (("bottom", bottom_places), ("top", top_places)):
+    rows, lean = {}, {}
+    for row, places, sign in (("bottom", bottom_places, -1), ("top", top_places, 1)):
         for name, _ in places:
             for net, *_ in groups[name].straps:
                 rows.setdefault(net, set()).add(row)
+                lean[net] = lean.get(net, 0) + sign
     order = {"bottom": 0, "both": 1, "quiet": 2, "top": 3}
     quiet = {"dump": 0, "vss": 1, "vctrl": 2, "vdda": 3}
     lines = []
@@ -469,8 +470,10 @@ def build(out):
                 break
         else:
             lines.append({"nets": [net], "end": high, "side": side})
-    # vctrl runs between the supply tracks, and dump beside vss, away from the switching nets
-    lines.sort(key=lambda line: (order[line["side"]], quiet.get(line["nets"][0], 0)))
+    # Shared nets lie lower the more of their straps are in the bottom row, so that fewer drops cross.
+    # vctrl runs between the supply tracks, and dump beside vss, away from the switching nets.
+    lines.sort(key=lambda line: (order[line["side"]], quiet.get(line["nets"][0], 0),
+                                 sum(lean.get(net, 0) for net in line["nets"]) / len(line["nets"])))
     track_y = {net: TRACK * (index + 1) for index, line in enumerate(lines) for net in line["nets"]}
     channel_top = TRACK * (len(lines) + 1)
 
@@ -486,8 +489,9 @@ def build(out):
     drops = []
     spans = {net: [1e9, -1e9] for net in nets}
 
-    def free(x, low, high, space):
-        return all(abs(x - other) >= max(space, other_space) - 1e-6 or high < other_low - 0.4 or low > other_high + 0.4
+    def free(x, low, high, space, strict=True):
+        return all(abs(x - other) >= (max(space, other_space) if strict else PITCH) - 1e-6
+                   or high < other_low - 0.4 or low > other_high + 0.4
                    for other, other_low, other_high, other_space in drops)
 
     def drop(net, x0, x1, y, space=PITCH, outline=None):
@@ -495,15 +499,16 @@ def build(out):
         low, high = min(y, track), max(y, track)
         # Slots are on one grid for the whole block, so that a drop blocks one slot of another group at most.
         # The one nearest the strap's middle is taken, to keep a matched group's currents symmetric. Failing
-        # that, the strap is lengthened to a slot elsewhere in its group's outline.
+        # that, the strap is lengthened to a slot elsewhere in its group's outline, and last the driver spacing
+        # is given up.
         def slots(left, right):
             first = int((left + 0.25) / PITCH + 0.999)
             return sorted(range(first, int((right - 0.25) / PITCH) + 1), key=lambda slot: abs(slot * PITCH - (x0 + x1) / 2))
 
         candidates = slots(x0, x1) + (slots(*outline) if outline else [])
-        for slot in candidates:
+        for slot, strict in [(slot, True) for slot in candidates] + [(slot, False) for slot in candidates]:
             x = snap(slot * PITCH)
-            if free(x, low, high, space):
+            if free(x, low, high, space, strict):
                 drops.append((x, low, high, space))
                 rect(top, METAL3, x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
                 square(top, VIA2, x, y, VIA)
