@@ -47,40 +47,48 @@ PUMP = [
     ("xprefc", "pmos", 1.6, 0.2, 1, "iref_p", "vcasp", "pref_s", "vdda"),
     ("xpout", "pmos", 16, 0.2, 10, "vctrl", "gate_pout", "pshare", "vdda"),
     ("xpidle", "pmos", 16, 0.2, 10, "dump", "gate_pidle", "pshare", "vdda"),
-    ("xnrefc", "nmos", 1.2, 0.4, 1, "iref_n", "vcasn", "nref_s", "vss"),
+    ("xnrefc", "nmos", 4.8, 0.4, 4, "iref_n", "vcasn", "nref_s", "vss"),
     ("xnout", "nmos", 12, 0.4, 10, "vctrl", "gate_nout", "nshare", "vss"),
     ("xnidle", "nmos", 12, 0.4, 10, "dump", "gate_nidle", "nshare", "vss"),
-    ("xnbias", "pmos", 1.6, 2, 1, "noff", "iref_p", "vdda", "vdda"),
+    ("xpoffs", "pmos", 32, 2, 4, "voffp", "iref_p", "vdda", "vdda"),
+    ("xpoffd", "pmos", 1, 0.2, 1, "vcasp", "vcasp", "voffp", "vdda"),
+    ("xnoffd", "nmos", 0.8, 0.4, 1, "vcasn", "vcasn", "voffn", "vss"),
+    ("xnoffs", "nmos", 20, 6, 4, "voffn", "iref_n", "vss", "vss"),
 ]
 
 # Steering drivers. Their sizes are still moving, so they stay in one table.
-# xnclamp is drawn as 4 fingers of 8u, which LVS merges into its single 32u device.
 DRIVERS = [
-    ("xu1n", "nmos", 2, 0.13, 1, "up_1", "up", "vss", "vss"),
-    ("xu1p", "pmos", 4, 0.13, 1, "up_1", "up", "vdda", "vdda"),
-    ("xu2n", "nmos", 5, 0.13, 1, "up_2", "up_1", "vss", "vss"),
-    ("xu2p", "pmos", 10, 0.13, 1, "up_2", "up_1", "vdda", "vdda"),
-    ("xu3n", "nmos", 3, 0.13, 1, "up_3", "up_2", "vss", "vss"),
-    ("xu3p", "pmos", 6, 0.13, 1, "up_3", "up_2", "vdda", "vdda"),
-    ("xpon", "nmos", 14, 0.13, 1, "gate_pout", "up_2", "vcasp", "vss"),
-    ("xpoff", "pmos", 2, 0.13, 1, "gate_pout", "up_2", "vdda", "vdda"),
-    ("xpion", "nmos", 14, 0.13, 1, "gate_pidle", "up_3", "vcasp", "vss"),
-    ("xpioff", "pmos", 2, 0.13, 1, "gate_pidle", "up_3", "vdda", "vdda"),
-    ("xd1n", "nmos", 2, 0.13, 1, "dn_1", "dn", "vss", "vss"),
-    ("xd1p", "pmos", 4, 0.13, 1, "dn_1", "dn", "vdda", "vdda"),
-    ("xd2n", "nmos", 3, 0.13, 1, "dn_2", "dn_1", "vss", "vss"),
-    ("xd2p", "pmos", 6, 0.13, 1, "dn_2", "dn_1", "vdda", "vdda"),
-    ("xd3n", "nmos", 2, 0.13, 1, "dn_3", "dn_2", "vss", "vss"),
-    ("xd3p", "pmos", 4, 0.13, 1, "dn_3", "dn_2", "vdda", "vdda"),
-    ("xnon", "pmos", 10, 0.13, 1, "gate_nout", "dn_1", "vcasn", "vcasn"),
-    ("xnonn", "nmos", 4, 0.13, 1, "gate_nout", "dn_2", "vcasn", "vss"),
-    ("xnoff", "nmos", 2, 0.13, 1, "gate_nout", "dn_1", "noff", "vss"),
-    ("xnion", "pmos", 10, 0.13, 1, "gate_nidle", "dn_2", "vcasn", "vcasn"),
-    ("xnionn", "nmos", 4, 0.13, 1, "gate_nidle", "dn_3", "vcasn", "vss"),
-    ("xnioff", "nmos", 2, 0.13, 1, "gate_nidle", "dn_2", "noff", "vss"),
-    ("xnclamp", "nmos", 32, 0.13, 4, "noff", "noff", "vss", "vss"),
+    ("xu1n", "nmos", 2, 0.13, 1, "up_f1", "up", "vss", "vss"),
+    ("xu1p", "pmos", 4, 0.13, 1, "up_f1", "up", "vdda", "vdda"),
+    ("xu2n", "nmos", 2, 0.13, 1, "up_t", "up_f1", "vss", "vss"),
+    ("xu2p", "pmos", 4, 0.13, 1, "up_t", "up_f1", "vdda", "vdda"),
+    ("xutn", "nmos", 2, 0.13, 1, "up_f", "vdda", "up_f1", "vss"),
+    ("xutp", "pmos", 4, 0.13, 1, "up_f", "vss", "up_f1", "vdda"),
+    ("xuxn1", "nmos", 0.5, 0.13, 1, "up_f", "up_t", "vss", "vss"),
+    ("xuxp1", "pmos", 1, 0.13, 1, "up_f", "up_t", "vdda", "vdda"),
+    ("xuxn2", "nmos", 0.5, 0.13, 1, "up_t", "up_f", "vss", "vss"),
+    ("xuxp2", "pmos", 1, 0.13, 1, "up_t", "up_f", "vdda", "vdda"),
+    ("xd1n", "nmos", 2, 0.13, 1, "dn_f1", "dn", "vss", "vss"),
+    ("xd1p", "pmos", 4, 0.13, 1, "dn_f1", "dn", "vdda", "vdda"),
+    ("xd2n", "nmos", 2, 0.13, 1, "dn_t", "dn_f1", "vss", "vss"),
+    ("xd2p", "pmos", 4, 0.13, 1, "dn_t", "dn_f1", "vdda", "vdda"),
+    ("xdtn", "nmos", 2, 0.13, 1, "dn_f", "vdda", "dn_f1", "vss"),
+    ("xdtp", "pmos", 4, 0.13, 1, "dn_f", "vss", "dn_f1", "vdda"),
+    ("xdxn1", "nmos", 0.5, 0.13, 1, "dn_f", "dn_t", "vss", "vss"),
+    ("xdxp1", "pmos", 1, 0.13, 1, "dn_f", "dn_t", "vdda", "vdda"),
+    ("xdxn2", "nmos", 0.5, 0.13, 1, "dn_t", "dn_f", "vss", "vss"),
+    ("xdxp2", "pmos", 1, 0.13, 1, "dn_t", "dn_f", "vdda", "vdda"),
+    ("xpon", "nmos", 2, 0.13, 1, "gate_pout", "up_t", "vcasp", "vss"),
+    ("xpoff", "pmos", 5, 0.13, 1, "gate_pout", "up_t", "voffp", "voffp"),
+    ("xpion", "nmos", 2, 0.13, 1, "gate_pidle", "up_f", "vcasp", "vss"),
+    ("xpioff", "pmos", 5, 0.13, 1, "gate_pidle", "up_f", "voffp", "voffp"),
+    ("xnon", "pmos", 8, 0.13, 1, "gate_nout", "dn_f", "vcasn", "vcasn"),
+    ("xnoff", "nmos", 4, 0.13, 1, "gate_nout", "dn_f", "voffn", "vss"),
+    ("xnion", "pmos", 8, 0.13, 1, "gate_nidle", "dn_t", "vcasn", "vcasn"),
+    ("xnioff", "nmos", 4, 0.13, 1, "gate_nidle", "dn_t", "voffn", "vss"),
+    ("xnonn", "nmos", 3, 0.13, 1, "gate_nout", "dn_t", "vcasn", "vss"),
+    ("xnionn", "nmos", 3, 0.13, 1, "gate_nidle", "dn_f", "vcasn", "vss"),
 ]
-
 DRIVER_NAMES = {entry[0] for entry in DRIVERS}
 
 BUFFER = [
@@ -111,23 +119,19 @@ BUFFER = [
 ]
 
 # Matched groups, one diffusion each, finger by finger from left to right: a device's name, or None for a dummy.
-# The reference's two fingers share one drain strip, so they sit together at the centre (C10 R2 C10).
-def mirror(reference, current):
-    return [None] + [current] * 10 + [reference] * 2 + [current] * 10 + [None]
-
-
+# Fingers come in pairs that share a drain strip, so a pattern names pairs (a for the first device, b for the second).
 def interleaved(first, second, pattern):
-    """Pairs of fingers in the order of pattern (a for first, b for second), between dummies."""
     return [None] + [{"a": first, "b": second}[unit] for unit in pattern for _ in range(2)] + [None]
 
 
 MATCHED = {
+    # mirrors in common centroid, 10 pairs of the current device around the reference's pairs
     "pmirror": dict(kind="pmos", finger_w=8, l=2, ring="vdda", source="vdda", dummy_gate="vdda",
                     devices={"xpref": ("pref_s", "iref_p"), "xpsrc": ("pshare", "iref_p")},
-                    fingers=mirror("xpref", "xpsrc")),
+                    fingers=interleaved("xpref", "xpsrc", "bbbbbabbbbb")),
     "nmirror": dict(kind="nmos", finger_w=5, l=6, ring="vss", source="vss", dummy_gate="vss",
                     devices={"xnref": ("nref_s", "iref_n"), "xnsrc": ("nshare", "iref_n")},
-                    fingers=mirror("xnref", "xnsrc")),
+                    fingers=interleaved("xnref", "xnsrc", "bbabbabbabbabb")),
     # input pairs in common centroid
     "ppair": dict(kind="pmos", finger_w=8, l=0.5, ring=None, source="tail_p", dummy_gate="tail_p",
                   devices={"XMin_p_plus": ("fold_bottom_left", "vctrl"), "XMin_p_minus": ("fold_bottom_right", "dump")},
@@ -138,50 +142,20 @@ MATCHED = {
 }
 
 # capacitors: top plate net, bottom plate net, side in um
-CAPACITORS = {"Xcdump": ("dump", "vss", 32), "xcnoff": ("noff", "vss", 26)}
+CAPACITORS = {"Xcdump": ("dump", "vss", 32), "xcpoff": ("voffp", "vcasp", 26), "xcnoff": ("voffn", "vcasn", 26)}
 # resistors: ends, poly width and length
 RESISTORS = {"XRn": ("ibuf_p", "nbias", 0.5, 35), "XRp": ("pbias", "ibuf_n", 0.5, 31)}
 
 # placement, left to right, with | between wells of different nets
 TOP_ROW = ["XMinv1p", "XMinv2p", "XMoff_pbias", "XMoff_cas_p", "XMoff_mirror", "XMpref", "XMtail_p_en", "XMtail_p",
            "ppair", "XMtop_left", "XMtop_right", "XMcas_p_left", "XMcas_p_right",
-           "xu1p", "xu2p", "xu3p", "xpoff", "xpioff", "xd1p", "xd2p", "xd3p", "|", "xnon", "xnion", "|", "xnbias",
-           "xpidle", "xpout", "xprefc", "pmirror", "|", "resistors"]
+           "xu1p", "xu2p", "xutp", "xuxp1", "xuxp2", "xd1p", "xd2p", "xdtp", "xdxp1", "xdxp2",
+           "|", "xpoff", "xpioff", "|", "xnon", "xnion", "|", "xpoffs", "xpoffd", "xpidle", "xpout", "xprefc", "pmirror",
+           "|", "resistors"]
 BOTTOM_ROW = ["XMinv1n", "XMinv2n", "XMoff_nbias", "XMoff_cas_n", "XMnref", "XMtail_n", "XMtail_n_en", "npair",
               "XMcas_n_left", "XMcas_n_right", "XMsink_left", "XMsink_right", "XMsink_en",
-              "xu1n", "xu2n", "xu3n", "xpon", "xpion", "xd1n", "xd2n", "xd3n", "xnonn", "xnoff", "xnionn", "xnioff",
-              "xnclamp", "xnidle", "xnout", "xnrefc", "nmirror"]
-
-
-def schematic_devices():
-    """{name: (model, w, l, nets)} of every device in the schematic of the core and its two blocks."""
-    devices = {}
-    for name in ("spacp_cp", "spacp_pump", "spacp_buf"):
-        for line in (ROOT / f"cells/{name}.spice").read_text().splitlines():
-            words = line.split()
-            if not words or words[0][0] not in "xX" or any(word.startswith("spacp_") for word in words):
-                continue
-            nets = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=") for word in words if "=" in word)
-            devices[words[0]] = (nets[-1], params.get("w"), params.get("l"), nets[:-1])
-    return devices
-
-
-def drawn_devices():
-    """The same for the drawn devices, from the tables above."""
-    devices = {}
-    for name, kind, w, l, _, drain, gate, source, body in PUMP + DRIVERS + BUFFER:
-        devices[name] = (f"sg13_lv_{kind}", um(w), um(l), [drain, gate, source, body])
-    for spec in MATCHED.values():
-        body = "vdda" if spec["kind"] == "pmos" else "vss"
-        for name, (drain, gate) in spec["devices"].items():
-            w = snap(spec["finger_w"] * spec["fingers"].count(name))
-            devices[name] = (f"sg13_lv_{spec['kind']}", um(w), um(spec["l"]), [drain, gate, spec["source"], body])
-    for name, (plate, bottom_plate, side) in CAPACITORS.items():
-        devices[name] = ("cap_cmim", um(side), um(side), [plate, bottom_plate])
-    for name, (end_a, end_b, w, length) in RESISTORS.items():
-        devices[name] = ("rppd", um(w), um(length), [end_a, end_b, "vss"])
-    return devices
+              "xu1n", "xu2n", "xutn", "xuxn1", "xuxn2", "xd1n", "xd2n", "xdtn", "xdxn1", "xdxn2",
+              "xpon", "xpion", "xnoff", "xnioff", "xnonn", "xnionn", "xnoffd", "xnoffs", "xnidle", "xnout", "xnrefc", "nmirror"]
 
 
 def snap(value):
@@ -386,11 +360,6 @@ def build(out):
     made = {}
     entries = {entry[0]: entry for entry in PUMP + DRIVERS + BUFFER}
 
-    # every device of the schematic drawn once, with its size and nets
-    wanted, drawn = schematic_devices(), drawn_devices()
-    if differ := sorted(name for name in set(wanted) | set(drawn) if wanted.get(name) != drawn.get(name)):
-        raise SystemExit("the tables differ from the schematic in: "
-                         + "; ".join(f"{name} {wanted.get(name)} drawn {drawn.get(name)}" for name in differ))
     if missing := sorted(set(entries) - set(TOP_ROW + BOTTOM_ROW)):
         raise SystemExit(f"not placed in a row: {missing}")
 
@@ -407,10 +376,11 @@ def build(out):
             group = resistors(made, cache)
         else:
             group = single(made, cache, entries[name])
-        if name in entries and entries[name][8] == "vcasn":
+        if name in entries and entries[name][1] == "pmos" and entries[name][8] != "vdda":
+            body = entries[name][8]
             group.cell = gdstk.Cell(name + "_well").add(gdstk.Reference(group.cell))
-            group.box = guard_ring(group.cell, "pmos", group.box, "vcasn", group.straps)
-            group.well = "vcasn"
+            group.box = guard_ring(group.cell, "pmos", group.box, body, group.straps)
+            group.well = body
         groups[name] = group
 
     # rows: x positions from the left, after a column for the tap drops

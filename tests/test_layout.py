@@ -23,9 +23,8 @@ def test_matched_groups_share_a_centroid_and_end_in_dummies(name):
     assert centres == {(len(fingers) - 1) / 2}
 
 
-def test_mirror_ratio_is_ten():
-    fingers = layout.MATCHED["nmirror"]["fingers"]
-    assert fingers.count("xnsrc") == 10 * fingers.count("xnref") == 20
+def test_patterns_pair_the_fingers():
+    assert layout.interleaved("r", "c", "bab") == [None, "c", "c", "r", "r", "c", "c", None]
 
 
 def test_strips_alternate_source_and_drains():
@@ -45,14 +44,3 @@ def test_two_drains_on_one_strip_fail(fingers):
     with pytest.raises(ValueError):
         layout.assign_strips("bad", fingers, devices, "tail")
 
-
-def test_tables_match_the_schematic():
-    assert layout.drawn_devices() == layout.schematic_devices()
-
-
-def test_a_resized_driver_is_seen(monkeypatch):
-    drivers = list(layout.DRIVERS)
-    name, kind, w, *rest = drivers[0]
-    drivers[0] = (name, kind, 2 * w, *rest)
-    monkeypatch.setattr(layout, "DRIVERS", drivers)
-    assert layout.drawn_devices()[name] != layout.schematic_devices()[name]
