@@ -2,6 +2,7 @@
 """Charge per cycle against phase error, and the worst deviation of its slope from Icp."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,13 +19,29 @@ CYCLES = 6
 AVERAGED = 4
 SUPPLY_RANGE = (1.08, 1.32)
 
-PUMP = "xcore.xcp.xpump"
-GATES = {
-    "up": (f"v({PUMP}.gate_pout)", f"v({PUMP}.gate_pidle)", -1),
-    "dn": (f"v({PUMP}.gate_nout)", f"v({PUMP}.gate_nidle)", 1),
-}
+GATE_NETS = {"up": ("gate_pout", "gate_pidle", -1), "dn": ("gate_nout", "gate_nidle", 1)}
 BIASES = {"vcasp": "v(xcore.vcasp)", "vcasn": "v(xcore.vcasn)"}
-STEERING_PROBES = PROBES + tuple(name for pair in GATES.values() for name in pair[:2]) + tuple(BIASES.values())
+
+
+def gate_probes(prefix):
+    return {side: (f"v({prefix}{output})", f"v({prefix}{idle})", sign) for side, (output, idle, sign) in GATE_NETS.items()}
+
+
+GATES = gate_probes("xcore.xcp.xpump.")
+
+
+def locate_gates(netlist):
+    """The cascode gates' probes: hierarchical in the schematic, flattened as xpump_NET in an extraction."""
+    if re.search(r"^\s*\.subckt\s+spacp_pump\b", netlist, re.M | re.I):
+        return GATES
+    nets = [net for output, idle, _ in GATE_NETS.values() for net in (output, idle)]
+    if all(re.search(rf"\bxpump_{net}\b", netlist, re.I) for net in nets):
+        return gate_probes("xcore.xcp.xpump_")
+    raise MeasureError("the pump's cascode gates are in neither a schematic nor an extracted spacp_cp")
+
+
+def steering_probes(gates):
+    return PROBES + tuple(name for pair in gates.values() for name in pair[:2]) + tuple(BIASES.values())
 
 
 def steering_times(time, output_gate, idle_gate, sign, start, stop):
@@ -46,16 +63,16 @@ def steering_times(time, output_gate, idle_gate, sign, start, stop):
     return turn_on[0], turn_off[0]
 
 
-def steering_skews(time, signals, edges):
+def steering_skews(time, signals, edges, gates=GATES):
     """Mean dn minus up steering time at turn-on and at turn-off, over the cycles around the given ref edges."""
-    missing = [name for pair in GATES.values() for name in pair[:2] if name not in signals]
+    missing = [name for pair in gates.values() for name in pair[:2] if name not in signals]
     if missing:
         raise MeasureError(f"no {', '.join(missing)} in the run")
     on, off = [], []
     for edge in edges:
         window = (edge - PERIOD / 2, edge + PERIOD / 2)
-        up = steering_times(time, signals[GATES["up"][0]], signals[GATES["up"][1]], GATES["up"][2], *window)
-        dn = steering_times(time, signals[GATES["dn"][0]], signals[GATES["dn"][1]], GATES["dn"][2], *window)
+        up = steering_times(time, signals[gates["up"][0]], signals[gates["up"][1]], gates["up"][2], *window)
+        dn = steering_times(time, signals[gates["dn"][0]], signals[gates["dn"][1]], gates["dn"][2], *window)
         on.append(dn[0] - up[0])
         off.append(dn[1] - up[1])
     return float(np.mean(on)), float(np.mean(off))
@@ -74,11 +91,11 @@ def bias_shift(time, value, static, switching):
     return mean_over(time, value, *switching) - mean_over(time, value, *static)
 
 
-def charges_at(folder, tag, vdda, vddd, vctrl, phases, probed_phase=None):
+def charges_at(folder, tag, vdda, vddd, vctrl, phases, probed_phase=None, gates=GATES):
     """Mean charge per cycle at each phase error (ps), and the signals of the run at probed_phase."""
     found, probed = [], None
     for phase in phases:
-        probes = STEERING_PROBES if phase == probed_phase else PROBES
+        probes = steering_probes(gates) if phase == probed_phase else PROBES
         time, signals = core_run(folder, f"{tag}{phase:+d}", vdda, vddd, vctrl, phase * 1e-12, CYCLES, probes)
         found.append(charges_per_cycle(time, signals["i(vsense)"], CYCLES)[-AVERAGED:].mean())
         if phase == probed_phase:
@@ -86,10 +103,10 @@ def charges_at(folder, tag, vdda, vddd, vctrl, phases, probed_phase=None):
     return found, probed
 
 
-def steering_figures(time, signals):
+def steering_figures(time, signals, gates=GATES):
     """Steering skews and cascode bias shifts from a run near zero phase error."""
     edges = cycle_edges(CYCLES)[-AVERAGED:]
-    skew_on, skew_off = steering_skews(time, signals, edges)
+    skew_on, skew_off = steering_skews(time, signals, edges, gates)
     # the detector is held off until ENABLE_AT, so the biases are static before it
     static = (FIRST_EDGE, ENABLE_AT)
     switching = (edges[0] - PERIOD / 2, edges[-1] + PERIOD / 2)
@@ -103,13 +120,14 @@ def main():
         vdda = float(os.environ["SIGNOFF_VDD"])
         vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
         vctrl = float(os.environ["SIGNOFF_VCTRL"])
-        charges, probed = charges_at(folder, "phase", vdda, vddd, vctrl, PHASES_PS, probed_phase=0)
+        gates = locate_gates(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        charges, probed = charges_at(folder, "phase", vdda, vddd, vctrl, PHASES_PS, probed_phase=0, gates=gates)
         error, segment, _ = slope_error_pct([p * 1e-12 for p in PHASES_PS], charges, ICP)
         other = SUPPLY_RANGE[0] if abs(vddd - SUPPLY_RANGE[1]) < abs(vddd - SUPPLY_RANGE[0]) else SUPPLY_RANGE[1]
         split, _ = charges_at(folder, "split", vdda, other, vctrl, SPLIT_PHASES_PS)
         split_error, *_ = slope_error_pct([p * 1e-12 for p in SPLIT_PHASES_PS], split, ICP)
-        skew_on, skew_off, shifts = steering_figures(*probed)
-    except (KeyError, ValueError, MeasureError) as error:
+        skew_on, skew_off, shifts = steering_figures(*probed, gates)
+    except (KeyError, ValueError, OSError, MeasureError) as error:
         sys.exit(f"slope: {error}")
     for phase, value in zip(PHASES_PS, charges):
         print(f"charge_{'m' if phase < 0 else 'p'}{abs(phase)}ps_fc = {value * 1e15:.5g}")

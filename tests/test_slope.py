@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from slope import GATES, bias_shift, steering_skews, steering_times  # noqa: E402
+from slope import GATES, bias_shift, locate_gates, steering_skews, steering_times  # noqa: E402
 
 PERIOD = 6.4e-9
 STEP = 1e-12
@@ -92,3 +92,23 @@ def test_bias_shift_needs_samples_in_both_windows():
     time = np.arange(0, 10e-9, 10e-12)
     with pytest.raises(MeasureError):
         bias_shift(time, np.zeros_like(time), (1e-9, 6e-9), (20e-9, 40e-9))
+
+
+# where the gates are
+
+def test_gates_of_the_schematic_are_hierarchical():
+    netlist = ".subckt spacp_pump up dn vctrl dump\nx1 gate_pout up vss vss sg13_lv_nmos\n.ends\n"
+    assert locate_gates(netlist)["up"][0] == "v(xcore.xcp.xpump.gate_pout)"
+
+
+def test_gates_of_an_extraction_are_flattened():
+    netlist = ".subckt spacp_cp up dn\nX0 xpump_gate_pout xpump_gate_pidle a b sg13_lv_pmos\n" \
+              "X1 xpump_gate_nout xpump_gate_nidle a b sg13_lv_nmos\n.ends\n"
+    gates = locate_gates(netlist)
+    assert gates["up"] == ("v(xcore.xcp.xpump_gate_pout)", "v(xcore.xcp.xpump_gate_pidle)", -1)
+    assert gates["dn"] == ("v(xcore.xcp.xpump_gate_nout)", "v(xcore.xcp.xpump_gate_nidle)", 1)
+
+
+def test_a_netlist_without_the_gates_fails():
+    with pytest.raises(MeasureError):
+        locate_gates(".subckt spacp_cp up dn\nX0 xpump_gate_pout a b c sg13_lv_pmos\n.ends\n")
