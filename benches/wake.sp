@@ -53,9 +53,9 @@ print error_mv
 let preset_ratio = settled/@vdda[dc]
 print preset_ratio
 
-* filter nodes from vdda, run on past release to read Icp's settling. xcpy in the bias block is a
-* 1:10 copy of the up current device on the same mirror gate and cascode bias, so its current at release
-* against its current 200 ns later is the up side's error. The down mirror's gate is read in mV.
+* filter nodes from vdda, run on past release to read Icp's settling. xcpy in the bias block copies the
+* up current device at 1:2.5 on the same mirror gate and cascode bias, so its current at release against
+* its current 200 ns later is the up side's error. The down mirror's gate is read in mV.
 let top = @vdda[dc]
 alterparam vstart = $&top
 alterparam tstop = 520n

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working from the requirements
 and the plan alone. Each row below is a failing case they showed, what the design does about it, and the
 sign-off run or test that covers it. Benches are named as in ``signoff/spacp.toml``. A later review of the
-plan added the cases R1 to R3.
+plan added the cases R1 to R3, and a review of the landed design the cases RV1 to RV11.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +118,94 @@ plan added the cases R1 to R3.
        dump within 20 to 30 mV of vctrl on average with 4 uA of added mismatch.
      - ``slope`` at +-500 ps at every corner. The longer run with 4% mismatch of either sign is a listed
        item (dump_lead_case).
+   * - RV1
+     - The detector's stage after x was NAND(x, clk) with clock-gated pull-ups, so a pulse could only last
+       while its own input was high: with fb 4 ns late at tt, up was 0.33 ns wide and dn 2.73 ns.
+     - serious
+     - y is held through the low clock phase by a weak keeper driven from the reset tap (0.15/0.5 um),
+       which x overpowers, so only the reset ends a pulse. x recharges through 1 um devices and the reset
+       tap is pulled up directly when a pulse ends, so a 5 ns error still finds x armed at the slow corners.
+       The widest error over the six cases is 4.2 ps (ff_hot) to 12.6 ps (ss_hot), against 76 to 9500 ps
+       before (detector hand runs and ``signoff sim``).
+     - ``range`` (row detector_range, every corner): fb lagging and leading ref by 1, 3 and 5 ns.
+   * - RV2
+     - In power-down, ref_n and fb_n sat at vddd and drove inverters on vdda: 3.08 uA at ff_hot with vdda
+       1.32 V and vddd 1.08 V.
+     - serious
+     - One inverter on vddd and one on vdda after each input gate, so a blocked input crosses to vdda as a
+       low and the clock stays low in power-down. The other crossings (bias_en, bias_kick, buf_en,
+       preset_en) are low in power-down because the sequencer's reset clears them. 1.39 uA at ff_hot with
+       vddd at 1.08 V (``signoff sim``, detector branch).
+     - ``pdown`` at ff_hot with vddd at 1.08 V (row powerdown_current_split).
+   * - RV3
+     - The lock bench held the divider's phase at zero until release, the one start that no chip has.
+     - serious
+     - The bench VCO and divider run freely from t = 0, from the power-down operating point, and the VCO
+       is 25 MHz low at the preset voltage. Lock shows 4.7 us into the run at tt (the end of the first 100-cycle window that meets the
+       criterion), so the runs last 5.5 us.
+     - ``lock`` at every corner, which prints lock_shown_us.
+   * - RV4
+     - The whole CI run took 64 minutes and 413 CPU minutes before the new benches were added.
+     - serious
+     - Each cut was checked against a run without it: the ripple search now runs 16 settled cycles a step
+       from a first step at Icp, and agrees with the 100-cycle run within 0.001 fC at tt (0.1 to 0.6 fC
+       before). A 1 ns TMAX saved only 7% of the lock run and was not taken. The longest benches start
+       first. The lock runs themselves had to grow for RV3.
+     - ``doc/timing.rst``, from the whole CI run.
+   * - RV5
+     - A deliberate 1.6% narrowing of the NMOS reference copy kept the worst point of each mismatch sample at
+       one end of a 1.2 to 1.7% tilt, and the bench stranded the idle current on dump.
+     - serious
+     - The bench takes the up/down difference with both sides steered into vctrl, and the mean of the two
+       currents from single-side runs. The copy is no longer narrowed. The NMOS reference is 8 fingers
+       of 5 um (1:2.5 from a 40 uA copy of 8 fingers) to cut the spread: sigma 0.77% at ss_cold on the
+       schematic where it was 1.01%.
+     - ``mismatch`` at every corner, 30 samples.
+   * - RV6
+     - At 4% mismatch the overlap charge is 1.9 fC (0.34 mV on C2), and the pump's noise reaches vctrl for 4
+       to 7.5% of each cycle, neither budgeted.
+     - minor
+     - The overlap is now 254 ps (ff_hot) to 494 ps (ss_cold). At 4% mismatch the overlap charge is 1.0
+       to 2.0 fC, 0.2 to 0.38 mV on C2, and the pump's noise reaches vctrl for 4.0 to 7.7% of each cycle.
+       Both are budget lines of their own.
+     - ``doc/budgets.rst``. The noise estimate from .noise belongs with the datasheet and is not made yet.
+   * - RV7
+     - The switch of the NMOS reference copy had its source at iref_n and little gate drive at ss_cold.
+     - minor
+     - The copy's enable switch is a PMOS between the copy and its cascode, where its gate swings the whole
+       supply.
+     - ``mismatch`` and ``wake`` at ss_cold.
+   * - RV8
+     - At 1.08 V and 105 C the PMOS cascode kept 0.03 to 0.13 V at vctrl 0.7 V and the NMOS cascode 0.10 to
+       0.13 V at vctrl 0.4 V, which tilted the mismatch over vctrl.
+     - minor
+     - Not fixed. The tilt over vctrl is still 0.9 to 1.5% on the schematic. A lower nshare made it worse
+       and a wider triode foot in the vcasp replica did nothing. The row is met, with ss_hot the worst
+       corner.
+     - ``mismatch`` at ss_hot over vctrl 0.4 to 0.7 V.
+   * - RV9
+     - At release the preset NMOS switches opened 1 to 1.5 ns before the large PMOS, and the filter stepped.
+     - minor
+     - Both switch sets are driven by paths of two stages (a pass gate stands in for an inverter in the NMOS
+       path) with final drivers sized for their gates. The step on C1 fell from 24 to 27 mV to 4.4 to 5.3 mV
+       (hand runs of the preset with the filter at each corner), most of the rest being the PMOS switches'
+       channel charge.
+     - Hand runs recorded in ``doc/design_notes.rst``. No row bounds the step.
+   * - RV10
+     - The wake bench did not measure Icp at release.
+     - minor
+     - ``wake`` prints icp_up_error_pct from the copy of the up current device in the bias block (same
+       mirror gate and cascode bias) and iref_n_error_mv, the down mirror's gate against its value 200 ns
+       later.
+     - ``wake`` at every corner.
+   * - RV11
+     - At the null phase the current into the filter spiked by 100 to 270 uA at each steering edge, and at
+       ss_cold the down side stayed on about 400 ps after the up side.
+     - serious
+     - Both sides' drivers are identical phase splitters. Each cascode gate swings between its bias and a
+       local off level one diode from it, and the diodes' fixed current ends in the bias net, so the gate
+       charge no longer moves vcasp and vcasn (under 5 mV at every corner, 26 to 41 mV before). On the
+       schematic the ripple is 0.45 to 1.56 mV at every corner and vctrl. The drawn core couples the two
+       sides' splitter tracks, which breaks the slope near zero on the extracted core.
+     - ``ripple`` and ``slope`` at every corner; ``slope`` prints the steering skews and the cascode bias
+       shifts.
