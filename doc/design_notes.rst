@@ -41,7 +41,30 @@ Reset overlap shorter than the pump's steering
    zero against 104 to 106 uA at large errors. The reset resistor went from 2.2 um to 24 um of rppd, which
    sets the overlap to about 260 ps at ff_cold, 330 ps at tt and 480 ps at ss_cold (detector hand runs).
    This departs from the 110 to 250 ps window of the plan. The cost is the mismatch charge during the
-   overlap, about 1.4 fC (0.3 mV on C2) at 3 uA and 480 ps.
+   overlap, about 1.4 fC (0.3 mV on C2) at 3 uA and 480 ps. With the detector as now built (reset
+   resistor 21 um, direct pull-up of the reset tap) the overlap is 254 ps at ff_hot, 334 ps at tt and
+   494 ps at ss_cold (``signoff sim`` of the range bench).
+
+Pulses ended by their own input
+   The stage after x was NAND(x, clk) with pull-ups gated by the clock, so a pulse could last only while
+   its own input was high. On the range bench the landed detector's 3 ns errors were 76 ps (fast corners)
+   to 360 ps (ss_cold), and its 5 ns cases took the wrong side, 9000 to 9500 ps off. y is now held
+   through the low clock phase by a weak keeper driven from the reset tap, which x overpowers, so only the
+   reset ends a pulse. At ff_hot a floating high x droops from 1.32 to 1.14 V in 10 ns, so the hold lasts
+   well past one reference period (hand run).
+
+Five nanoseconds at the slow corners
+   With the keeper alone, the 5 ns cases still failed at ss_cold and ss_hot (9017 and 9098 ps). The reset
+   released 1.38 ns after the later edge and x needed about 0.3 ns more to recharge, so a ref edge 1.4 ns
+   later found x unarmed. x now recharges through 1 um devices, the reset tap is pulled up directly when a
+   pulse ends, and the reset resistor went from 24 to 21 um to keep the overlap. The reset falls 1.19 ns
+   after the later edge and x is armed 250 ps before the next clock edge.
+
+Glitch from a NOR input gate
+   Blocking the inputs with a NOR, so that the blocked state was a low at the vdda boundary, held the
+   clock high in power-down, and at power-down entry both up and dn rose to 1.38 V at ff_cold (hand run).
+   The NAND input gates are kept, and one inverter on vddd and one on vdda follow each, so a blocked input
+   crosses as a low and the clock stays low.
 
 Sequencer
 ---------
@@ -104,20 +127,55 @@ Temperature drift of a triode replica
 Worst point switching sides
    The mismatch bench reports, for each sample, the signed mismatch at the end of the vctrl range where it
    is largest. With the 1.2 to 1.7% tilt over vctrl centred on zero, that end changed from sample to sample,
-   so the figures split into two clusters and their sigma rose to 2.0 to 2.5%, past the limit on mean plus
-   3 sigma. The NMOS reference copy is now set 1.6% low, so that the worst point of every sample stays at
-   vctrl 0.4 V. Note that this trades a larger systematic error at that end for a single-sided spread. The
-   cause, a current device near the edge of triode behind a cascode with a gain of about 20, is still there.
+   so the figures split into two clusters and their sigma rose to 2.0 to 2.5%. The NMOS reference copy was
+   then set 1.6% low, which traded a larger systematic error for a single-sided spread. That offset is gone
+   again, and the spread is cut by gate area instead (below). The tilt itself, 0.9 to 1.5% on the
+   schematic, is still there: a lower nshare made it worse and a wider triode foot in the vcasp replica
+   did nothing.
 
-Ripple and slope at ss_cold (open)
-   In the whole CI run, ss_cold reads 3.5 to 3.8 mV of ripple and a slope error of 15 to 24%, where every
-   other corner reads at most 2.3 mV and 10%. The current into the filter at the null phase shows why: for
-   the first 300 ps of the reset overlap the net current is +50 to +77 uA, and for the rest -37 to -43 uA.
-   The down side turns on later than the up side and also turns off later, so each cycle carries a lobe of
-   about +-20 fC that cancels only on average. The cause is the extra latency of the down side's cascode
-   gate drive at low temperature and low supply. The fix, not made yet, is to match the two sides' gate
-   delays (or to delay the up side's drive by the difference) and to bring the turn-on inside the shortest
-   overlap.
+Idle current stranded on dump
+   The mismatch bench held one side steered into vctrl, so the other side's idle current had nowhere to go
+   but dump, which collapsed, and the off cascode leaked 0.2 to 0.45% of Icp from vctrl. The bench now
+   takes the up/down difference with both sides steered into vctrl at once, and the mean of the two
+   currents from single-side runs, where a small error only scales the figure.
+
+Spread of the up/down mismatch
+   With a 1:10 NMOS reference fed by a 16 um copy, sigma was 1.01% at ss_cold (30 samples,
+   ``signoff sim``). The NMOS reference is now 8 fingers of 5 um fed at 40 uA by a 64 um copy (1:2.5), and
+   sigma is 0.77% (0.85% with another seed).
+
+Down side late at ss_cold
+   In the landed pump the NMOS output gate reached its off level 870 ps after dn fell, because a 2 um
+   device pulled it to noff, and the two sides swung unequal voltages at unequal times. ss_cold read 3.5 mV
+   of ripple and 23% of slope error, and vcasp and vcasn moved by +22 and -16 mV while switching. Both
+   sides are now driven by identical phase splitters (two inverters for the true output, an inverter and a
+   pass gate for the complement, and a weak cross-coupled pair that lines up their crossings). Each
+   cascode gate swings between its bias and a local off level one diode drop away (voffp above vcasp,
+   voffn below vcasn). Each diode carries a fixed 20 uA that ends in its bias net, so the gate charge only
+   changes the diode's current, and the bias nets move by under 5 mV at every corner. On the schematic the
+   ripple is 0.45 to 1.56 mV at every corner and vctrl.
+
+Dummy cascodes on vctrl
+   Half-size dummy devices on vctrl, driven in antiphase to cancel the output cascodes' overlap charge,
+   turned on or off depending on vctrl: at ff_hot and vctrl 0.4 V the NMOS dummy was fully on and a
+   172 uA spike went into vctrl. They were removed, which also cut the ripple at zero phase from 1.35 to
+   1.14 mV.
+
+Off level from a resistor
+   An rppd level shift for a 0.3 V off swing left the PMOS off devices with 0.46 V of drive, so the
+   cascode gates stayed near vcasp and 227 fC a cycle went the wrong way (hand run, ss_cold). The diode
+   levels were kept.
+
+Make-up current for vcasn
+   The voffn sink first had a series switch gated by iref_n, which dropped 0.18 V, and vcasn's make-up
+   current came from a copy whose current varied with corner. vcasn fell from 0.83 to 0.59 V and nshare
+   to 0.06 V at ss_cold. The series switches are gone, and 20 uA comes from an L 3 um pbias copy with its
+   own enable switch.
+
+Remaining steering skew
+   The down side still steers 30 to 45 ps after the up side at the slow corners (2 to 6 ps at the fast
+   ones), because the NMOS cascode gate's on device is a PMOS with only vcasn of drive. The up side's on
+   devices went from 4 to 2 um to meet it. Being almost a pure delay, the skew is absorbed by the lock.
 
 Buffer, filter and preset
 -------------------------
@@ -160,6 +218,43 @@ Filter step at release
    L 0.13 um cut the step on C2 to 4.7 mV but took the net off leakage into the filter at ff_hot to 59 nA,
    past the 50 nA of the budget, so the 32 um switch at L 0.3 um stays.
 
+Drawn core
+----------
+
+Mirror dummies counted as devices
+   The first extraction had one NMOS and one PMOS more than the schematic, because the mirror dummies had
+   their gates on iref_p and iref_n and only dummies with every terminal tied are dropped. Their gates are
+   now on the source net.
+
+Guard ring corners
+   Contacts overlapped where the guard ring's sides met (CntB.a1, M1.c1, Cnt.b). The sides now abut and
+   their contacts are centred on each side.
+
+Well taps too far from the channel
+   The n-tap strip was placed above the 37 um resistor group, more than 20 um from the PMOS beside the
+   channel, and LU.a failed in 23 places. The tap height now follows the groups in the vdda well only.
+
+Ripple from the first wiring
+   The first layout read 1.78 mV of ripple at tt and vctrl 0.4 V where the schematic read 1.02 mV, from
+   coupling between switching nets and vctrl. vctrl now runs between the vss and vdda tracks, tracks are on
+   a 1 um pitch and the driver drops are 1.2 um apart, and the extracted core reads 1.00 mV there.
+
+Long mirror source straps
+   A 0.3 um strap along the 150 um mirror would drop an estimated 2 to 5% of the current, which a
+   capacitance-only extraction can't show. The source straps are 1.5 um wide and fed at their middle.
+
+Shared drain nodes loaded by straps
+   nshare carried 79 fF and pshare 53 fF because their straps ran the whole group beside the reference's
+   drain strip. Each strap now reaches only its own strips (42 and 38 fF before the NMOS reference grew).
+
+Up and down drivers coupled in the channel (open)
+   On the extracted core the charge slope near zero phase error reaches about 2 Icp (117% error at tt and
+   46% at ff_cold, vctrl 0.55 V, ``signoff sim`` of the slope bench), where the schematic reads 5.8% at tt.
+   The extraction couples the up and down phase splitters' tracks (dn_t to up_f 4.6 fF, dn_f to up_t
+   3.6 fF, dn_t to gate_pout 4.0 fF). When both sides switch within about 100 ps of each other, each side's
+   edges move with the other's. The fix is to keep each side's splitter and gate drivers beside the
+   cascodes they drive, out of the shared channel, with a supply track between the two sides.
+
 Benches and simulator
 ---------------------
 
@@ -182,3 +277,18 @@ Analysis run twice
 Initial conditions on MIM nodes
    ``.ic`` with ``uic`` is lost on a cap_cmim node, because the kit's capacitor sits behind an internal
    55 mOhm resistor. The benches use ``.ic`` without ``uic``.
+
+Supply level lost between runs
+   The mismatch bench kept the supply level in a vector, which ngspice drops when the second dc sweep
+   starts a new plot, so every run was voided. The level is now kept in a ``set`` variable.
+
+A range bench that passed a broken detector
+   The first range bench ran six detectors side by side in one transient and read the landed detector's
+   5 ns case as 0.05 ps at tt, because a pulse still high when the window opened gave a negative width that
+   cancelled. The bench now runs one detector in a loop of six runs, counts a negative width against the
+   figure, and gives no figure when a measure fails.
+
+Null search on unsettled runs
+   The ripple bench's 10-cycle search runs left 0.1 to 0.6 fC a cycle at the null it found, because the
+   charge per cycle was still settling. The search now runs 16 cycles and averages the last 4, from a first
+   step that takes the slope as Icp, and at tt it agrees with the 100-cycle run within 0.001 fC.
