@@ -30,8 +30,9 @@ def skewed_core(amps):
         text = (ROOT / "cells" / "spacp_core.spice").read_text()
     except OSError as error:
         raise MeasureError(f"the core netlist can't be read: {error}") from None
-    if ".subckt spacp_core " not in text or ".ends spacp_core" not in text:
+    if ".include spacp_cp.spice" not in text or ".subckt spacp_core " not in text or ".ends spacp_core" not in text:
         raise MeasureError("cells/spacp_core.spice no longer has the form this bench edits")
+    text = text.replace(".include spacp_cp.spice", f'.include "{ROOT}/cells/spacp_cp.spice"')
     text = text.replace(".subckt spacp_core ", ".subckt spacp_core_skewed ")
     return text.replace(".ends spacp_core", f"imismatch vss iref_n dc {amps:.6g}\n.ends spacp_core_skewed")
 

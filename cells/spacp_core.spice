@@ -1,4 +1,5 @@
 * spacp_core: every analog block of the macro, without the sequencer
+.include spacp_cp.spice
 
 * vcp is the pump output and vctrl the filter's C2 node; the macro joins them, and a bench may put
 * an ammeter between them to read the charge into the filter
