@@ -12,8 +12,10 @@ make test    # builds everything from source, runs the unit tests and the whole 
 ```
 
 Both commands install the Python packages they need (requirements.txt) on a fresh machine. They use ngspice,
-Yosys, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the
-project needs and does not contain. The last line that `signoff run` prints is its verdict, and only
+Yosys, Icarus Verilog, KLayout (the kit's PCells and DRC), Magic and Netgen (extraction and LVS) and the IHP
+SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not
+contain. `make test` signs off two configurations: `signoff/spacp_cp.toml` (the drawn pump core, kind analog)
+and `signoff/spacp.toml` (the whole macro, kind models). The last line that `signoff run` prints is its verdict, and only
 SIGNOFF PASS is signed off. While a row of `signoff/pending` is open, the verdict is SIGNOFF OPEN.
 
 ## Design
@@ -22,7 +24,13 @@ Each side of the pump is a long-channel current device whose drain is shared by 
 steered at the cascode gates, so the switches only ever touch cascode gates and never the output. The output
 cascodes drive vctrl and the idle cascodes drive the dump node, which a folded-cascode unity-gain buffer with
 NMOS and PMOS input pairs holds at vctrl. Both cascodes of a side then see the same drain voltage, and no
-charge is shared at a steering edge.
+charge is shared at a steering edge. Each cascode gate swings between its bias and a local off level one
+diode drop away, driven by a phase splitter that is the same on both sides, so the two sides steer at the
+same time and their gate charge returns to the bias nets instead of moving them.
+
+The detector's flip-flops hold a pulse until the reset, so it detects frequency over a full period either
+way. The reset overlap is 254 to 494 ps over the corners, long enough for both sides to steer fully near
+zero phase error.
 
 ```
                vddd            vdda
@@ -87,9 +95,14 @@ edge difference of the tt lock run (written by `tools/plot_lock.py`).
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; spacp_cp, spacp_core and spacp are the levels above |
+| layout/ | the gdstk script that draws spacp_cp from the kit's PCells (`make layout`), and its plot |
 | rtl/, flow/ | the sequencer and its synthesis to kit cells |
-| benches/ | ngspice decks and the measurement scripts of the sign-off benches |
+| benches/ | ngspice decks and the measurement scripts of the sign-off benches, and `crossed.toml` for `make crossed` |
 | tools/ | gm/ID and delay tables of the kit devices (generated, with their generator), plots |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | unit tests of the measurement code |
-| doc/ | design review table, design notes and run times |
+| signoff/ | the two sign-off configurations, the locked limits and the list of open items |
+| tests/ | unit tests of the measurement and layout code, and the planted faults |
+| doc/ | design review table, design notes, budgets, crossed corners and run times |
+
+The drawn core is shown in `doc/spacp_cp_layout.png` (written by `make layout-plot`).
+
+![spacp_cp layout](doc/spacp_cp_layout.png)
