@@ -1,60 +1,67 @@
 Run times
 =========
 
-Every figure here is wall time on the 8-core machine that runs CI, with one ngspice thread a run.
+Every figure here is wall time on the 8-core machine that runs CI, with one ngspice thread a run. The
+table of each bench's minutes is written by ``tools/run_times.py`` from the run folders of a whole run.
+
+Whole CI run
+------------
+
+FILL_CI
+
+signoff starts the runs in the order of the rows of the locked limits, not of the ``[[bench]]`` entries: the
+lock runs first, then mismatch, ripple, slope and bufpm, and the wake runs only after those. The lock runs
+are the long pole, so the other benches share the three cores that the five lock runs leave free.
+
+A 2-core machine can't run the whole sign-off within CI's 120 minutes: the five lock runs alone are over
+four hours of one core.
 
 Lock bench
 ----------
 
-The first lock run at tt simulated 4.5 us of the whole macro with reltol 1e-4 and had not finished when
-the bench's 40 minutes ran out. A 40 ns piece of that run, profiled on its own, showed three causes:
+The lock bench's VCO and divider now run freely from t = 0, so fb meets the detector at release with
+whatever phase the wake left, 2.35 ns late at tt. Lock then shows 4.7 us into the run at tt (the end of the
+first 100-cycle window that meets the lock criterion), so the runs last 5.5 us. The loop pulls in within
+about 1 us of release and then settles along the filter's slow zero, from -38 ps at 2 us to -10 ps at
+5 us. A 5.5 us run at tt took 56 minutes beside three other workers (schematic, detector of the range
+bench and the earlier pump).
 
-* ngspice's batch mode ran the transient twice, once for the ``.tran`` line and once more after the control
-  block, which did not end with ``quit``;
-* reltol 1e-4 took 1106 time points in 40 ns of power-down where reltol 1e-3 takes 607;
-* the sequencer's 11 kit flip-flops (about 410 transistors) are two thirds of the cost of each Newton
-  iteration, which is about 7 ms with them and 2.4 ms without.
-
-The run was cut as follows, keeping every corner: the control block ends with ``quit``, and the deck sets
-reltol 1e-3 and the KLU solver. The sequencer was not cut, because its 26 cells already hold about the
-fewest flip-flops that count 48 cycles behind a synchroniser with a falling-edge release.
-
-The runs that followed, each of the lock bench alone at tt:
+Two settings were tried on a 1.2 us piece of the run at tt and not taken:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Setting
+     - Points
      - Wall time
      - Outcome
-   * - 4.5 us, reltol 1e-4, analysis run twice
-     - over 40 min
-     - stopped by the bench's time limit
-   * - 3.4 us, reltol 1e-3, KLU
-     - 34.5 min
-     - not locked: edge spread 5.6 ps in the last 100 cycles
-   * - 4.5 us, reltol 1e-3, KLU
-     - 41.6 min
-     - locked, spread 2.6 ps, drift 0.4 ps
+   * - ``.tran 100p``, which caps the step at 100 ps
+     - 23023
+     - 895 s
+     - reference
+   * - a TMAX of 1 ns
+     - 16844
+     - 834 s
+     - 7% faster, and vctrl differs by 3 mV at the end of the pull-in
 
-The 3.4 us run missed because the loop was still creeping from -35 to -30 ps of edge difference in its
-last 100 cycles. The bench VCO had run far off frequency while vctrl sat at its power-down value, so fb
-lagged ref by 2.4 ns at release. The bench divider's phase deviation is now held at zero until ready
-rises, so fb runs in phase with ref until release and then starts 25 MHz low, and the loop settles within about 2 us of release (see ``doc/lock_tt.png``).
-With that, the bench is back to 3.4 us.
+The edges, not the step cap, set the cost, and the sequencer's kit flip-flops are still two thirds of each
+Newton iteration.
 
-In the whole CI run, where the five lock runs share the machine with the other benches, each lock run
-took 29 to 33 minutes. That is still over the 15 minutes that the plan aimed at, and the lock bench is
-the long pole of CI. The sequencer's flip-flops are the larger part of that cost.
+Ripple bench
+------------
 
-CI
---
+The null search used to run 10-cycle runs and left 0.1 to 0.6 fC a cycle at the null it found, because
+the charge per cycle was still settling. It now takes a first step from Icp and secant steps after it, on
+16-cycle runs whose last 4 cycles are averaged. At tt the charge per cycle settles to 0.01 fC within 8
+cycles, and the search agreed with the 100-cycle run within 0.001 fC (24-cycle search, 8.5 minutes for
+the whole bench at one point).
 
-Two whole runs of ``.ci/run`` were made, each in a fresh clone with an empty HOME, on the 8-core machine.
-The first took 58 minutes and ended in SIGNOFF FAIL, because the lock bench's power measure failed (see
-the note on the bias input's power in ``doc/design_notes.rst``). The second, on the fixed bench, took
-64 minutes and ended in SIGNOFF OPEN with exit code 0; its first 20 minutes shared the machine with the end
-of the first run. In both, the five lock runs took 29 to 33 minutes side by side, and the wake bench's
-third case (740 ns of the whole macro) finished last. On a 2-core machine the same run would take roughly
-three to four times as long, which is past CI's 120 minutes, so the lock bench's cost is the first thing
-to cut in later work.
+Extracted core
+--------------
+
+The extraction of spacp_cp holds 233 devices where the schematic holds 72, because the common-centroid
+mirrors and the interleaved input pairs are drawn finger by finger. A ripple run on the extracted core
+took 2.3 to 2.7 minutes for each 17-cycle search run and 12.3 minutes for the 100-cycle run, about 2.5
+times the schematic's, and a whole run with the extracted core in every bench was on course for well over
+two hours. The macro's configuration therefore simulates the schematic core, and the drawn core signs off
+in its own configuration. An extraction with the parallel fingers merged is listed as an open item.
