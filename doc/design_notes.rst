@@ -247,13 +247,17 @@ Shared drain nodes loaded by straps
    nshare carried 79 fF and pshare 53 fF because their straps ran the whole group beside the reference's
    drain strip. Each strap now reaches only its own strips (42 and 38 fF before the NMOS reference grew).
 
-Up and down drivers coupled in the channel (open)
+Slope near zero on the extracted core (open)
    On the extracted core the charge slope near zero phase error reaches about 2 Icp (117% error at tt and
    46% at ff_cold, vctrl 0.55 V, ``signoff sim`` of the slope bench), where the schematic reads 5.8% at tt.
-   The extraction couples the up and down phase splitters' tracks (dn_t to up_f 4.6 fF, dn_f to up_t
-   3.6 fF, dn_t to gate_pout 4.0 fF). When both sides switch within about 100 ps of each other, each side's
-   edges move with the other's. The fix is to keep each side's splitter and gate drivers beside the
-   cascodes they drive, out of the shared channel, with a supply track between the two sides.
+   The extraction coupled the up and down phase splitters' tracks (dn_t to up_f 4.6 fF, dn_f to up_t
+   3.6 fF, dn_t to gate_pout 4.0 fF, 17.3 fF in all). A redraw with each side's drivers, off level and
+   cascodes on a stretch of their own took every up-to-down coupling to 0 fF and the switching nets'
+   coupling to dump from 14.3 to 3.3 fF, but the slope still read 27.7% at tt, 15.0% at ff_cold and 41.1%
+   at ss_cold, and it moved between 17.5 and 49.6% at tt among layouts with no up-to-down coupling at all
+   (the input loads of the two sides differed by 5 fF in the worst of them). A ±10 ps point moves the
+   figure by 25% for 0.25 fC, so the cause is still open. That redraw is kept on a branch of its own and is
+   not the layout that signs off here.
 
 Benches and simulator
 ---------------------

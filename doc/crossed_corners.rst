@@ -1,0 +1,103 @@
+Crossed corners
+===============
+
+The locked corners move process, supply and temperature together. The crossings below take the ends of
+the specification's ranges against each other, and the kit's passives against its transistors. Each
+block's shortest bench is run once at each crossing with ``make crossed`` (``benches/crossed.toml``, which
+adds these corners to the macro's configuration), outside CI. The rows are held to the same limits, and a
+crossing is not a locked corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdda
+     - vddd
+     - Temperature
+     - Passives
+   * - ss_cold_hv
+     - ss
+     - 1.32 V
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ff_hot_lv
+     - ff
+     - 1.08 V
+     - 1.08 V
+     - 105 C
+     - bcs
+   * - ss_hot_vddd_hi
+     - ss
+     - 1.08 V
+     - 1.32 V
+     - 105 C
+     - wcs
+   * - ss_cold_vddd_hi
+     - ss
+     - 1.08 V
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ff_hot_vddd_lo
+     - ff
+     - 1.32 V
+     - 1.08 V
+     - 105 C
+     - bcs
+   * - ff_cold_vddd_lo
+     - ff
+     - 1.32 V
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - 1.32 V
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ss_hot_bcs
+     - ss
+     - 1.08 V
+     - 1.08 V
+     - 105 C
+     - bcs
+
+Detector and power-down, first run
+----------------------------------
+
+The detector's range bench and the power-down bench were first run at six crossings with the detector as
+now built and the pump before its new drivers (``signoff sim`` on the detector's own configuration of
+these crossings). Nothing failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range error (ps, limit 50)
+     - Power-down current (uA, limit 2)
+   * - ss, -40 C, 1.32 V
+     - 5.83
+     - 0.030
+   * - ff, 105 C, 1.08 V
+     - 6.33
+     - 1.297
+   * - ss, -40 C, vdda 1.08 V, vddd 1.32 V
+     - 12.19
+     - 0.029
+   * - ff, 105 C, vdda 1.32 V, vddd 1.08 V
+     - 4.23
+     - 1.388
+   * - ff, 105 C, 1.32 V, wcs passives
+     - 3.79
+     - 1.508
+   * - ss, -40 C, 1.08 V, bcs passives
+     - 11.54
+     - 0.029
+
+Every block, merged design
+--------------------------
+
+FILL_CROSSED
