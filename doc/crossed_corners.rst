@@ -100,4 +100,32 @@ these crossings). Nothing failed.
 Every block, merged design
 --------------------------
 
-FILL_CROSSED
+The buffer's phase margin (``bufpm``, limit 55 degrees) was run at all eight crossings and vctrl 0.4, 0.55
+and 0.7 V on the merged design (schematic core, commit 60894c8, ``signoff sim benches/crossed.toml``).
+Nothing failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase margin (deg)
+   * - ss_cold_hv
+     - 70.1 to 71.2
+   * - ff_hot_lv
+     - 71.8 to 76.3
+   * - ss_hot_vddd_hi
+     - 74.9 to 81.7
+   * - ss_cold_vddd_hi
+     - 71.7 to 81.8
+   * - ff_hot_vddd_lo
+     - 70.3 to 72.0
+   * - ff_cold_vddd_lo
+     - 66.3 to 66.6
+   * - ff_cold_wcs
+     - 70.1 to 71.0
+   * - ss_hot_bcs
+     - 72.3 to 80.0
+
+The mismatch, range, power-down, slope and wake benches of the merged design were started at the
+crossings at the lowest priority beside the whole CI run and stopped unfinished, to leave the cores to
+that run. They are not run yet, so the crossed corners stay an open item.
