@@ -61,32 +61,37 @@ zero phase error.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/spacp.toml` (the whole CI run), on the schematic with
-junction areas and estimated wire loads, at the corners named. The corners are tt (1.2 V, 27 C), ss_cold and
-ss_hot (1.08 V, -40 and 105 C, wcs passives), ff_cold and ff_hot (1.32 V, -40 and 105 C, bcs passives).
-Nothing has been drawn or extracted yet, so the rows that the specification holds on extracted transistors
-are shown on the schematic.
+The figures below come from the whole CI run of commit 60894c8 (`signoff run`, both configurations), at the
+corners named: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 105 C, wcs passives), ff_cold and
+ff_hot (1.32 V, -40 and 105 C, bcs passives). The macro's configuration simulates every block from its
+schematic, with junction areas and estimated wire loads, including the pump core. The core is drawn, and
+its own configuration simulates the extraction, but the macro's benches can't yet afford the extracted
+core (see `doc/timing.rst`), so the rows that the specification holds on extracted transistors are shown
+on the schematic here and stand open for the extraction.
 
-| Row | Limit | Result | Where | Status |
+| Row | Limit | Result | Netlist | Status |
 |---|---|---|---|---|
-| Wakes, presets, releases and locks, tt | locked | locked, edge spread 0.16 ps | tt | met |
-| Same, every corner | locked | locked at all five, edge spread at most 3.9 ps | every corner | met |
-| Active power at lock | 1.0 mW | 0.56 mW | tt | met |
-| Up/down current mismatch, mean +-3 sigma, 30 samples, vctrl 0.4 to 0.7 V | +-4% | -2.9 to +3.8% | every corner | met |
-| Ripple at lock, vctrl 0.4, 0.55 and 0.7 V | 2 mV | 0.79 to 1.39 mV at tt and ss_hot, 1.76 to 1.98 mV at ff_cold | tt, ss_hot, ff_cold | met there |
-| | | 2.07 to 2.26 mV | ff_hot | open |
-| | | 3.49 to 3.78 mV | ss_cold | open |
-| Slope of charge against phase error, -500 to +500 ps | 10% | 2.2 to 9.98% | tt, ss_hot, ff_cold, ff_hot | met there |
-| | | 14.8 to 24.1% | ss_cold | open |
-| Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | 65.9 deg at least | every corner | met |
-| Control node 200 ns after wake, three cases | 5 mV | 0.26 mV at most | every corner | met |
-| Power-down current, ref running, bias pin included | 2 uA | 1.45 uA | ff_hot | met |
-| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | met |
+| Drawn core: DRC, LVS | clean, match | no violation; 77 devices and 12 ports match | layout | met |
+| Drawn core: buffer phase margin | 55 deg | 67.5 deg at least (ff_cold) | extracted | met |
+| Up/down current mismatch, mean +-3 sigma, 30 samples, vctrl 0.4 to 0.7 V | +-4% | -3.31 to +2.60% (ss_hot, ss_cold) | schematic | met there, open on the extraction |
+| Ripple at lock, vctrl 0.4, 0.55 and 0.7 V | 2 mV | 0.43 (ff_hot) to 1.55 mV (ss_cold, 0.7 V) | schematic | met there, open on the extraction |
+| Slope of charge against phase error, -500 to +500 ps | 10% | 5.8 to 9.4% at tt and ss_hot 0.55/0.7 V; 12.2, 10.9 and 11.5% at ss_cold 0.55/0.7 V and ss_hot 0.4 V | schematic | open |
+| Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | RESULT_BUFPM | schematic | STATUS_BUFPM |
+| Wakes, presets, releases and locks, from a free-running VCO | locked | RESULT_LOCK | schematic | STATUS_LOCK |
+| Active power at lock, tt | 1.0 mW | RESULT_POWER | schematic | STATUS_POWER |
+| Control node 200 ns after wake, three cases | 5 mV | RESULT_WAKE | schematic | STATUS_WAKE |
+| Power-down current, ff_hot, ref running, bias pin included | 2 uA | RESULT_PDOWN | schematic | STATUS_PDOWN |
+| Same, vddd at 1.08 V (project's own) | 2 uA | RESULT_SPLIT | schematic | STATUS_SPLIT |
+| Detector range, fb 1, 3 and 5 ns either way (project's own) | 50 ps | RESULT_RANGE | schematic | STATUS_RANGE |
+| Slope at +-500 ps with 4% mismatch either way, ss_hot, 0.7 V (project's own) | 10% | RESULT_DUMP | schematic | STATUS_DUMP |
+| Sequencer reset test, unknown outputs | 0 | 0 | RTL (Icarus) | met |
 | Reference spur and model agreement | -55 dBc, 5% | no model yet | | open |
 | Sequencer bench and flow | 0 failures, no violation or negative slack | not built yet | | open |
 
-The open items, each with its reason, are in `signoff/pending`. `doc/lock_tt.png` shows vctrl and the
-edge difference of the tt lock run (written by `tools/plot_lock.py`).
+The cascode biases move by under 5 mV while switching, and the down side steers 30 to 45 ps after the up
+side at the slow corners and 2 to 6 ps at the fast ones (slope bench, hand runs of the pump). The open
+items, each with its reason, are in `signoff/pending`. `doc/lock_tt.png` shows vctrl and the edge
+difference of a lock run at tt (written by `tools/plot_lock.py`).
 
 ![lock at tt](doc/lock_tt.png)
 
