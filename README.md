@@ -75,8 +75,8 @@ on the schematic here and stand open for the extraction.
 | Drawn core: buffer phase margin | 55 deg | 67.5 deg at least (ff_cold) | extracted | met |
 | Up/down current mismatch, mean +-3 sigma, 30 samples, vctrl 0.4 to 0.7 V | +-4% | -3.31 to +2.60% (ss_hot, ss_cold) | schematic | met there, open on the extraction |
 | Ripple at lock, vctrl 0.4, 0.55 and 0.7 V | 2 mV | 0.43 (ff_hot) to 1.55 mV (ss_cold, 0.7 V) | schematic | met there, open on the extraction |
-| Slope of charge against phase error, -500 to +500 ps | 10% | 5.8 to 9.4% at tt and ss_hot 0.55/0.7 V; 12.2, 10.9 and 11.5% at ss_cold 0.55/0.7 V and ss_hot 0.4 V | schematic | open |
-| Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | RESULT_BUFPM | schematic | STATUS_BUFPM |
+| Slope of charge against phase error, -500 to +500 ps | 10% | 5.6 to 9.4% at tt, ff_cold, ff_hot, ss_hot 0.55/0.7 V and ss_cold 0.4 V; 12.2, 10.9 and 11.5% at ss_cold 0.55/0.7 V and ss_hot 0.4 V | schematic | open at those three |
+| Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | 66.3 deg at least (ff_cold) | schematic | met |
 | Wakes, presets, releases and locks, from a free-running VCO | locked | RESULT_LOCK | schematic | STATUS_LOCK |
 | Active power at lock, tt | 1.0 mW | RESULT_POWER | schematic | STATUS_POWER |
 | Control node 200 ns after wake, three cases | 5 mV | RESULT_WAKE | schematic | STATUS_WAKE |
