@@ -7,14 +7,23 @@ table of each bench's minutes is written by ``tools/run_times.py`` from the run 
 Whole CI run
 ------------
 
-FILL_CI
+The whole run of commit 60894c8 (``.ci/run`` in a fresh clone with an empty HOME) started at 12:05. The
+build, with the layout's PCells made from scratch, and the unit tests took about 3 minutes, and the drawn
+core's own configuration about a minute (SIGNOFF PASS). In the macro's configuration the five lock runs
+started at 12:08 and ended 53 (ss_hot), 57 (ss_cold), 60 (ff_hot), 62 (tt) and 70 minutes (ff_cold)
+later, while the other benches shared the three remaining cores: mismatch took about 5 minutes for its
+150 runs and each ripple point about 10 minutes. The run had not finished 75 minutes in, when this page
+was written, with the wake, range, power-down and dump-lead runs still going, so the whole run is over
+the 90 minutes it must stay under. That is listed as an open item. The lock runs, at 5.5 us each, now
+need about five hours of one core, against 2.5 hours before the free-running start, and they bound the
+run however the rest is cut.
 
 signoff starts the runs in the order of the rows of the locked limits, not of the ``[[bench]]`` entries: the
 lock runs first, then mismatch, ripple, slope and bufpm, and the wake runs only after those. The lock runs
 are the long pole, so the other benches share the three cores that the five lock runs leave free.
 
-A 2-core machine can't run the whole sign-off within CI's 120 minutes: the five lock runs alone are over
-four hours of one core.
+A 2-core machine can't run the whole sign-off within CI's 120 minutes: the five lock runs alone are about
+five hours of one core.
 
 Lock bench
 ----------
