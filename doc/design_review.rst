@@ -150,7 +150,8 @@ plan added the cases R1 to R3, and a review of the landed design the cases RV1 t
      - Each cut was checked against a run without it: the ripple search now runs 16 settled cycles a step
        from a first step at Icp, and agrees with the 100-cycle run within 0.001 fC at tt (0.1 to 0.6 fC
        before). A 1 ns TMAX saved only 7% of the lock run and was not taken. The longest benches start
-       first. The lock runs themselves had to grow for RV3.
+       first. The lock runs themselves had to grow for RV3, and the whole run is still over 90 minutes
+       (listed as ci_run_time).
      - ``doc/timing.rst``, from the whole CI run.
    * - RV5
      - A deliberate 1.6% narrowing of the NMOS reference copy kept the worst point of each mismatch sample at
