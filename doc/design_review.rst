@@ -141,8 +141,9 @@ plan added the cases R1 to R3, and a review of the landed design the cases RV1 t
      - The lock bench held the divider's phase at zero until release, the one start that no chip has.
      - serious
      - The bench VCO and divider run freely from t = 0, from the power-down operating point, and the VCO
-       is 25 MHz low at the preset voltage. Lock shows 4.7 us into the run at tt (the end of the first 100-cycle window that meets the
-       criterion), so the runs last 5.5 us.
+       is 25 MHz low at the preset voltage. The runs last 5.5 us, and in the whole run of 60894c8 every
+       corner locked, with lock shown 3.2 to 5.4 us into the run (the end of the first 100-cycle window
+       that meets the criterion).
      - ``lock`` at every corner, which prints lock_shown_us.
    * - RV4
      - The whole CI run took 64 minutes and 413 CPU minutes before the new benches were added.
