@@ -4,7 +4,7 @@
 
 * PMOS mirror, 1:10
 * The reference and the current device use the same 8 um finger, so the 2 + 20 fingers
-* can be interdigitated in common centroid (C5 R C10 R C5).
+* can be interdigitated in common centroid (C10 R2 C10 as drawn, the reference's two fingers sharing one drain).
 * gm/ID 10 at L 2u, 0.4 % sigma on the reference
 xpref  pref_s iref_p vdda vdda sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u
 xpsrc  pshare iref_p vdda vdda sg13_lv_pmos w=160u l=2u ng=20 as=48p ad=48p ps=172u pd=172u
