@@ -12,9 +12,10 @@ build, with the layout's PCells made from scratch, and the unit tests took about
 core's own configuration about a minute (SIGNOFF PASS). In the macro's configuration the five lock runs
 started at 12:08 and ended 53 (ss_hot), 57 (ss_cold), 60 (ff_hot), 62 (tt) and 70 minutes (ff_cold)
 later, while the other benches shared the three remaining cores: mismatch took about 5 minutes for its
-150 runs and each ripple point about 10 minutes. The run had not finished 75 minutes in, when this page
-was written, with the wake, range, power-down and dump-lead runs still going, so the whole run is over
-the 90 minutes it must stay under. That is listed as an open item. The lock runs, at 5.5 us each, now
+150 runs and each ripple point about 10 minutes. The whole run ended at 13:34, after 89 minutes and 592
+CPU minutes, in SIGNOFF OPEN. Two other workers' simulations ran beside it at low priority for most of
+that time. 89 minutes is at the edge of the 90 that the run must stay under, with no room for the model
+and the sequencer's flow. The lock runs, at 5.5 us each, now
 need about five hours of one core, against 2.5 hours before the free-running start, and they bound the
 run however the rest is cut.
 

@@ -79,16 +79,16 @@ on the schematic here and stand open for the extraction.
 | Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | 66.3 deg at least (ff_cold) | schematic | met |
 | Wakes, presets, releases and locks, from a free-running VCO | locked | locked at all five corners, lock shown 3.2 (ss_hot, ff_cold) to 5.4 us (ss_cold) into the 5.5 us run, edge spread 2.1 ps at most | schematic | met |
 | Active power at lock, tt | 1.0 mW | 0.636 mW | schematic | met |
-| Control node 200 ns after wake, three cases | 5 mV | 0.23 mV at most (ss_hot), first case of each corner; the whole run had not reached the other two cases when this was written, and the pump branch's hand runs read 0.26 mV at most | schematic | met where run |
+| Control node 200 ns after wake, three cases | 5 mV | 0.26 mV at most (ss_hot) | schematic | met |
 | Power-down current, ff_hot, ref running, bias pin included | 2 uA | 1.51 uA | schematic | met |
-| Same, vddd at 1.08 V (project's own) | 2 uA | 1.39 uA (`signoff sim` on the detector's branch, same detector) | schematic | met |
-| Detector range, fb 1, 3 and 5 ns either way (project's own) | 50 ps | 6.6 ps at tt in the whole run; 4.2 to 12.6 ps over the corners in `signoff sim` on the detector's branch | schematic | met |
-| Slope at +-500 ps with 4% mismatch either way, ss_hot, 0.7 V (project's own) | 10% | 8.6% (`signoff sim` of commit 60894c8's design; up 91.4 to 91.6 uA, down 95.0 to 96.7 uA, dump within 48 mV) | schematic | met |
+| Same, vddd at 1.08 V (project's own) | 2 uA | 1.39 uA | schematic | met |
+| Detector range, fb 1, 3 and 5 ns either way (project's own) | 50 ps | 4.3 to 12.5 ps (ss_hot) | schematic | met |
+| Slope at +-500 ps with 4% mismatch either way, ss_hot, 0.7 V (project's own) | 10% | 8.6% (up 91.4 to 91.6 uA, down 95.0 to 96.7 uA, dump within 48 mV) | schematic | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | RTL (Icarus) | met |
 | Reference spur and model agreement | -55 dBc, 5% | no model yet | | open |
 | Sequencer bench and flow | 0 failures, no violation or negative slack | not built yet | | open |
 
-Figures marked as from `signoff sim` were not yet printed by the whole run when this page was written.
+The whole run ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the macro, after 89 minutes.
 The cascode biases move by under 5 mV while switching, and the down side steers 30 to 45 ps after the up
 side at the slow corners and 2 to 6 ps at the fast ones (slope bench, hand runs of the pump). The open
 items, each with its reason, are in `signoff/pending`. `doc/lock_tt.png` shows vctrl and the edge
