@@ -66,7 +66,6 @@ meas tran early find v(vctrl) at=210n
 meas tran settled find v(vctrl) at=305n
 let error_mv = abs(early - settled)*1e3
 print error_mv
-meas tran release when v(ready)=0.5 rise=1
 meas tran icopy_release find @n.xdut.xcore.xbias.xcpy.nsg13_lv_pmos[ids] when v(ready)=0.5 rise=1
 meas tran icopy_final find @n.xdut.xcore.xbias.xcpy.nsg13_lv_pmos[ids] at=515n
 meas tran irefn_release find v(xdut.xcore.iref_n) when v(ready)=0.5 rise=1
