@@ -107,17 +107,21 @@ plan added the cases R1 to R3, and a review of the landed design the cases RV1 t
      - Switching two cascode gates of about 100 fF each cycle draws about 16 uA on average from a 10 uA
        replica, so the cascode bias moves by tens of mV while a static mismatch bench sees none of it.
      - serious
-     - Replicas at 80 uA with 4.5 pF of cap_cmim on each bias net and smaller cascodes. A shift of 26 to
-       41 mV under switching remains (hand runs at tt and ss_hot).
-     - ``slope`` and ``ripple``, which switch at 156.25 MHz. Open as a listed item until the bias holds.
+     - Replicas at 80 uA with 4.5 pF of cap_cmim on each bias net and smaller cascodes. Each cascode gate
+       now swings between its bias and an off level one diode away, and the diode's fixed 20 uA ends in
+       the bias net, so the gate charge only changes the diode's current. vcasp and vcasn move by under
+       5 mV while switching at every corner (26 to 41 mV before).
+     - ``slope`` and ``ripple``, which switch at 156.25 MHz. ``slope`` prints vcasp_shift_mv and
+       vcasn_shift_mv.
    * - R3
      - At ss_hot, 1.08 V, vctrl 0.7 V and fb leading by 500 ps, a 10 uA tail cannot absorb the idle
        source's 7.8 uA average plus 4% mismatch, so dump drifts until the PMOS stack leaves saturation.
      - serious
      - Tails and folded branches of 30 uA, and wider input pairs. Hand runs at ss_hot and vctrl 0.7 V hold
        dump within 20 to 30 mV of vctrl on average with 4 uA of added mismatch.
-     - ``slope`` at +-500 ps at every corner. The longer run with 4% mismatch of either sign is a listed
-       item (dump_lead_case).
+     - ``slope`` at +-500 ps at every corner, and ``dump_lead`` (row dump_lead, ss_hot, vctrl 0.7 V),
+       whose 30-cycle runs at -500, 0 and +500 ps carry 4% up/down mismatch of either sign (8.6% in the
+       whole run of 60894c8).
    * - RV1
      - The detector's stage after x was NAND(x, clk) with clock-gated pull-ups, so a pulse could only last
        while its own input was high: with fb 4 ns late at tt, up was 0.33 ns wide and dn 2.73 ns.
