@@ -19,6 +19,16 @@ CYCLES = 6
 AVERAGED = 4
 SUPPLY_RANGE = (1.08, 1.32)
 
+# near-zero runs
+# Neighbouring points within 10 ps of zero differ by only 1 fC a cycle, and at the configuration's
+# reltol of 1e-4 a run's charge moved by up to 0.1 fC with its time steps, so these runs use 1e-6.
+# Their charge settles over about 10 cycles after the detector is enabled, so they run for 12.
+NEAR_PHASES_PS = [-10, 0, 10]
+NEAR_CYCLES = 12
+NEAR_RELTOL = 1e-6
+# a near-zero slope may move by at most this much of Icp between the last cycles and the ones before
+SETTLED_PCT = 1.0
+
 GATE_NETS = {"up": ("gate_pout", "gate_pidle", -1), "dn": ("gate_nout", "gate_nidle", 1)}
 BIASES = {"vcasp": "v(xcore.vcasp)", "vcasn": "v(xcore.vcasn)"}
 
@@ -91,21 +101,44 @@ def bias_shift(time, value, static, switching):
     return mean_over(time, value, *switching) - mean_over(time, value, *static)
 
 
-def charges_at(folder, tag, vdda, vddd, vctrl, phases, probed_phase=None, gates=GATES):
-    """Mean charge per cycle at each phase error (ps), and the signals of the run at probed_phase."""
+def charges_at(folder, tag, vdda, vddd, vctrl, phases, cycles, reltol=None, probed_phase=None, gates=GATES):
+    """Charge of every cycle at each phase error (ps), and the signals of the run at probed_phase."""
     found, probed = [], None
     for phase in phases:
         probes = steering_probes(gates) if phase == probed_phase else PROBES
-        time, signals = core_run(folder, f"{tag}{phase:+d}", vdda, vddd, vctrl, phase * 1e-12, CYCLES, probes)
-        found.append(charges_per_cycle(time, signals["i(vsense)"], CYCLES)[-AVERAGED:].mean())
+        time, signals = core_run(folder, f"{tag}{phase:+d}", vdda, vddd, vctrl, phase * 1e-12, cycles, probes, reltol)
+        found.append(charges_per_cycle(time, signals["i(vsense)"], cycles))
         if phase == probed_phase:
             probed = time, signals
     return found, probed
 
 
-def steering_figures(time, signals, gates=GATES):
+def settled(per_cycle, averaged=AVERAGED):
+    """Mean charge of the last cycles of each run."""
+    return [np.mean(charges[-averaged:]) for charges in per_cycle]
+
+
+def settling_pct(phases_ps, per_cycle, icp=ICP, averaged=AVERAGED):
+    """Largest change of a segment's slope, in percent of icp, from the cycles before the last ones to the last ones."""
+    if any(len(charges) < 2 * averaged for charges in per_cycle):
+        raise MeasureError(f"a settling check needs {2 * averaged} cycles a run")
+    phases = [phase * 1e-12 for phase in phases_ps]
+    *_, last = slope_error_pct(phases, settled(per_cycle, averaged), icp)
+    *_, before = slope_error_pct(phases, [np.mean(charges[-2 * averaged:-averaged]) for charges in per_cycle], icp)
+    return 100 * float(np.max(np.abs(last - before))) / icp
+
+
+def near_settling(*runs):
+    """Worst settling_pct over (phases_ps, per_cycle) sets of runs; unsettled runs give no figure."""
+    worst = max(settling_pct(phases, per_cycle) for phases, per_cycle in runs)
+    if worst > SETTLED_PCT:
+        raise MeasureError(f"the near-zero slope still moved by {worst:.3g}% of Icp over the last cycles")
+    return worst
+
+
+def steering_figures(time, signals, gates=GATES, cycles=NEAR_CYCLES):
     """Steering skews and cascode bias shifts from a run near zero phase error."""
-    edges = cycle_edges(CYCLES)[-AVERAGED:]
+    edges = cycle_edges(cycles)[-AVERAGED:]
     skew_on, skew_off = steering_skews(time, signals, edges, gates)
     # the detector is held off until ENABLE_AT, so the biases are static before it
     static = (FIRST_EDGE, ENABLE_AT)
@@ -121,11 +154,17 @@ def main():
         vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
         vctrl = float(os.environ["SIGNOFF_VCTRL"])
         gates = locate_gates(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        charges, probed = charges_at(folder, "phase", vdda, vddd, vctrl, PHASES_PS, probed_phase=0, gates=gates)
+        far_phases = [phase for phase in PHASES_PS if phase not in NEAR_PHASES_PS]
+        far, _ = charges_at(folder, "phase", vdda, vddd, vctrl, far_phases, CYCLES)
+        near, probed = charges_at(folder, "phase", vdda, vddd, vctrl, NEAR_PHASES_PS, NEAR_CYCLES, NEAR_RELTOL,
+                                  probed_phase=0, gates=gates)
+        found = dict(zip(far_phases + NEAR_PHASES_PS, settled(far) + settled(near)))
+        charges = [found[phase] for phase in PHASES_PS]
         error, segment, _ = slope_error_pct([p * 1e-12 for p in PHASES_PS], charges, ICP)
         other = SUPPLY_RANGE[0] if abs(vddd - SUPPLY_RANGE[1]) < abs(vddd - SUPPLY_RANGE[0]) else SUPPLY_RANGE[1]
-        split, _ = charges_at(folder, "split", vdda, other, vctrl, SPLIT_PHASES_PS)
-        split_error, *_ = slope_error_pct([p * 1e-12 for p in SPLIT_PHASES_PS], split, ICP)
+        split, _ = charges_at(folder, "split", vdda, other, vctrl, SPLIT_PHASES_PS, NEAR_CYCLES, NEAR_RELTOL)
+        split_error, *_ = slope_error_pct([p * 1e-12 for p in SPLIT_PHASES_PS], settled(split), ICP)
+        settling = near_settling((NEAR_PHASES_PS, near), (SPLIT_PHASES_PS, split))
         skew_on, skew_off, shifts = steering_figures(*probed, gates)
     except (KeyError, ValueError, OSError, MeasureError) as error:
         sys.exit(f"slope: {error}")
@@ -134,6 +173,7 @@ def main():
     print(f"worst_segment_ps = {segment[0] * 1e12:.4g}")
     print(f"split_supply_vddd = {other:.3g}")
     print(f"split_slope_error_pct = {split_error:.4g}")
+    print(f"near_settling_pct = {settling:.3g}")
     print(f"steer_skew_on_ps = {skew_on * 1e12:.3g}")
     print(f"steer_skew_off_ps = {skew_off * 1e12:.3g}")
     for name, shift in shifts.items():

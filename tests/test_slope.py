@@ -7,8 +7,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import slope  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from slope import GATES, bias_shift, locate_gates, steering_skews, steering_times  # noqa: E402
+from pump_runs import FIRST_EDGE, deck  # noqa: E402
+from slope import (GATES, bias_shift, charges_at, locate_gates, near_settling, settled, settling_pct,  # noqa: E402
+                   steering_skews, steering_times)
 
 PERIOD = 6.4e-9
 STEP = 1e-12
@@ -112,3 +115,79 @@ def test_gates_of_an_extraction_are_flattened():
 def test_a_netlist_without_the_gates_fails():
     with pytest.raises(MeasureError):
         locate_gates(".subckt spacp_cp up dn\nX0 xpump_gate_pout a b c sg13_lv_pmos\n.ends\n")
+
+
+# near-zero runs
+
+def ideal_cycles(phases_ps, cycles=12, offset=-1.3e-15):
+    return [np.full(cycles, 100e-6 * phase * 1e-12 + offset) for phase in phases_ps]
+
+
+def test_settled_is_the_mean_of_the_last_cycles():
+    runs = [np.arange(12) * 1e-15, -np.arange(12) * 1e-15]
+    assert settled(runs) == pytest.approx([9.5e-15, -9.5e-15])
+    assert settled(runs, averaged=2) == pytest.approx([10.5e-15, -10.5e-15])
+
+
+def test_runs_that_drift_together_are_settled():
+    runs = [charges + np.linspace(0, -0.3e-15, 12) for charges in ideal_cycles([-10, 0, 10])]
+    assert settling_pct([-10, 0, 10], runs) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("first, second", [(0.09e-15, 0.03e-15), (0.03e-15, 0.09e-15)])
+def test_settling_is_the_worst_segment_change(sign, first, second):
+    # 0.01 fC more in 10 ps at 100 uA moves a segment by 1% of Icp
+    runs = ideal_cycles([-10, 0, 10])
+    runs[0][-4:] += sign * first
+    runs[2][-4:] += sign * second
+    assert settling_pct([-10, 0, 10], runs) == pytest.approx(9, rel=1e-6)
+
+
+def test_settling_reads_the_split_pair():
+    runs = ideal_cycles([-10, 10])
+    runs[1][-4:] += 0.04e-15
+    assert settling_pct([-10, 10], runs) == pytest.approx(2, rel=1e-6)
+
+
+def test_settling_needs_two_averages_of_cycles():
+    with pytest.raises(MeasureError):
+        settling_pct([-10, 0, 10], ideal_cycles([-10, 0, 10], cycles=7))
+
+
+def test_unsettled_near_runs_give_no_figure():
+    settled_runs = ([-10, 10], ideal_cycles([-10, 10]))
+    assert near_settling(settled_runs, ([-10, 0, 10], ideal_cycles([-10, 0, 10]))) == pytest.approx(0, abs=1e-9)
+    moving = ideal_cycles([-10, 0, 10])
+    moving[1][-4:] += 0.02e-15
+    with pytest.raises(MeasureError):
+        near_settling(settled_runs, ([-10, 0, 10], moving))
+    moving[1][-4:] -= 0.01e-15
+    assert near_settling(settled_runs, ([-10, 0, 10], moving)) == pytest.approx(1, rel=1e-6)
+
+
+def test_charges_at_passes_cycles_and_tolerance_to_each_run(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes, reltol):
+        calls.append((name, phase, cycles, reltol))
+        time = np.arange(0, FIRST_EDGE + (cycles + 1.5) * PERIOD, 5e-12)
+        # 1 uA from the first edge on: 6.4 fC in each whole cycle
+        return time, {"i(vsense)": np.where(time > FIRST_EDGE, 1e-6, 0.0)}
+
+    monkeypatch.setattr(slope, "core_run", fake_run)
+    found, probed = charges_at(tmp_path, "phase", 1.08, 1.08, 0.55, [-10, 10], 12, 1e-6)
+    assert [call[1:] for call in calls] == [(-10e-12, 12, 1e-6), (10e-12, 12, 1e-6)]
+    assert [call[0] for call in calls] == ["phase-10", "phase+10"]
+    assert [len(charges) for charges in found] == [12, 12]
+    assert np.concatenate(found) == pytest.approx(6.4e-15, rel=1e-3)
+    assert probed is None
+
+
+def test_a_run_tolerance_follows_the_includes(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    lines = deck(1.08, 1.08, 0.55, 0.0, 12, "out.txt", reltol=1e-6).splitlines()
+    assert ".options reltol=1e-06" in lines
+    assert lines.index(".options reltol=1e-06") > max(i for i, line in enumerate(lines) if line.startswith(".include"))
+    assert not any(line.startswith(".option") for line in deck(1.08, 1.08, 0.55, 0.0, 12, "out.txt").splitlines())
