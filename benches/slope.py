@@ -20,9 +20,9 @@ AVERAGED = 4
 SUPPLY_RANGE = (1.08, 1.32)
 
 # near-zero runs
-# Neighbouring points within 10 ps of zero differ by only 1 fC a cycle, and at the configuration's
-# reltol of 1e-4 a run's charge moved by up to 0.1 fC with its time steps, so these runs use 1e-6.
-# Their charge settles over about 10 cycles after the detector is enabled, so they run for 12.
+# Points 10 ps apart differ by only 1 fC a cycle. At the configuration's reltol of 1e-4 a run's charge
+# moved by up to 0.15 fC with its time steps, and it settles over about 10 cycles after the detector is
+# enabled. These runs therefore use reltol 1e-6 and last 12 cycles.
 NEAR_PHASES_PS = [-10, 0, 10]
 NEAR_CYCLES = 12
 NEAR_RELTOL = 1e-6
