@@ -131,7 +131,7 @@ def settling_pct(phases_ps, per_cycle, icp=ICP, averaged=AVERAGED):
 def near_settling(*runs):
     """Worst settling_pct over (phases_ps, per_cycle) sets of runs; unsettled runs give no figure."""
     worst = max(settling_pct(phases, per_cycle) for phases, per_cycle in runs)
-    if worst > SETTLED_PCT:
+    if not worst <= SETTLED_PCT:
         raise MeasureError(f"the near-zero slope still moved by {worst:.3g}% of Icp over the last cycles")
     return worst
 

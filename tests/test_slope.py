@@ -166,6 +166,15 @@ def test_unsettled_near_runs_give_no_figure():
     assert near_settling(settled_runs, ([-10, 0, 10], moving)) == pytest.approx(1, rel=1e-6)
 
 
+def test_garbled_or_missing_near_runs_give_no_figure():
+    garbled = ideal_cycles([-10, 0, 10])
+    garbled[2][-1] = np.nan
+    with pytest.raises(MeasureError):
+        near_settling(([-10, 0, 10], garbled))
+    with pytest.raises((MeasureError, ValueError)):
+        near_settling()
+
+
 def test_charges_at_passes_cycles_and_tolerance_to_each_run(monkeypatch, tmp_path):
     calls = []
 
