@@ -8,9 +8,9 @@ export PDK ?= ihp-sg13g2
 TABLES := $(foreach kind,nmos pmos,$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/gmid_$(kind)_$(corner).csv)) \
 	$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/delay_inv_$(corner).csv)
 
-.PHONY: all setup tables seq layout layout-plot demo unit signoff test crossed clean
+.PHONY: all setup tables seq layout extracted layout-plot demo unit signoff test crossed clean
 
-all: tables seq layout
+all: tables seq layout extracted
 
 setup: build/.setup
 
@@ -41,6 +41,15 @@ layout: build/layout/spacp_cp.gds
 
 build/layout/spacp_cp.gds: layout/spacp_cp.py layout/pcell.py cells/spacp_cp.spice cells/spacp_pump.spice cells/spacp_buf.spice | build/.setup
 	$(PYTHON) layout/spacp_cp.py --out $@
+
+# the core's extraction with parallel fingers merged, which the macro's benches simulate
+extracted: build/extracted/spacp_cp_merged.spice
+
+build/extracted/spacp_cp.spice: build/layout/spacp_cp.gds signoff/spacp_cp.toml
+	signoff extract signoff/spacp_cp.toml spacp_cp
+
+build/extracted/spacp_cp_merged.spice: build/extracted/spacp_cp.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 layout-plot: doc/spacp_cp_layout.png
 
