@@ -22,9 +22,13 @@ ROOT = Path(__file__).resolve().parent.parent
 PROBES = ("v(vctrl)", "i(vsense)", "v(xcore.xcp.dump)")
 
 
-def deck(vdda, vddd, vctrl, phase, cycles, data, probes=PROBES):
-    """A transient of the core with fb lagging ref by phase (s), ending after the given cycles."""
+def deck(vdda, vddd, vctrl, phase, cycles, data, probes=PROBES, reltol=None):
+    """A transient of the core with fb lagging ref by phase (s), ending after the given cycles.
+
+    reltol, where given, overrides the configuration's for this run.
+    """
     saved = " ".join(probes)
+    options = f".options reltol={reltol:g}\n" if reltol else ""
     stop = FIRST_EDGE + (cycles + 1.5) * PERIOD
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return f"""* spacp core at a fixed phase error
@@ -62,7 +66,7 @@ vsense vcp vctrl 0
 cvco vctrl 0 200f
 
 .ic v(vctrl)={vctrl} v(xcore.vc1)={vctrl}
-.tran 50p {stop}
+{options}.tran 50p {stop}
 .control
 save {saved}
 run
@@ -87,12 +91,12 @@ def simulate(folder, name, text):
     return log
 
 
-def core_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes=PROBES):
+def core_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes=PROBES, reltol=None):
     """Time and a dict of the probed signals of one run of the core."""
     data = f"{name}.txt"
     # an old file of the same name must not stand in for a run that wrote nothing
     (Path(folder) / data).unlink(missing_ok=True)
-    simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data, probes))
+    simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data, probes, reltol))
     time, signals = read_wrdata(Path(folder) / data, len(probes))
     return time, dict(zip(probes, signals))
 

@@ -17,6 +17,11 @@ PHASES_PS = [-500, -250, -100, -10, 0, 10, 100, 250, 500]
 SPLIT_PHASES_PS = [-10, 10]
 CYCLES = 6
 AVERAGED = 4
+# At +-10 ps a 0.25 fC error moves the figure by 25%, and at reltol 1e-4 the charge near zero was off by up
+# to 0.07 fC and still settling after 6 cycles. These runs are longer and tighter than the wide ones.
+NEAR_ZERO_PS = 10
+NEAR_ZERO_CYCLES = 10
+NEAR_ZERO_RELTOL = 1e-5
 SUPPLY_RANGE = (1.08, 1.32)
 
 GATE_NETS = {"up": ("gate_pout", "gate_pidle", -1), "dn": ("gate_nout", "gate_nidle", 1)}
@@ -91,21 +96,33 @@ def bias_shift(time, value, static, switching):
     return mean_over(time, value, *switching) - mean_over(time, value, *static)
 
 
+def run_settings(phase):
+    """Cycles and reltol (None for the configuration's) of the run at a phase error in ps."""
+    if abs(phase) <= NEAR_ZERO_PS:
+        return NEAR_ZERO_CYCLES, NEAR_ZERO_RELTOL
+    return CYCLES, None
+
+
 def charges_at(folder, tag, vdda, vddd, vctrl, phases, probed_phase=None, gates=GATES):
-    """Mean charge per cycle at each phase error (ps), and the signals of the run at probed_phase."""
-    found, probed = [], None
+    """Mean charge per cycle at each phase error (ps), the signals and cycles of the run at probed_phase, and
+    the largest change of a near-zero run's average against the cycles just before it."""
+    found, probed, settling = [], None, 0.0
     for phase in phases:
+        cycles, reltol = run_settings(phase)
         probes = steering_probes(gates) if phase == probed_phase else PROBES
-        time, signals = core_run(folder, f"{tag}{phase:+d}", vdda, vddd, vctrl, phase * 1e-12, CYCLES, probes)
-        found.append(charges_per_cycle(time, signals["i(vsense)"], CYCLES)[-AVERAGED:].mean())
+        time, signals = core_run(folder, f"{tag}{phase:+d}", vdda, vddd, vctrl, phase * 1e-12, cycles, probes, reltol)
+        charges = charges_per_cycle(time, signals["i(vsense)"], cycles)
+        found.append(charges[-AVERAGED:].mean())
+        if abs(phase) <= NEAR_ZERO_PS:
+            settling = max(settling, abs(found[-1] - charges[-2 * AVERAGED:-AVERAGED].mean()))
         if phase == probed_phase:
-            probed = time, signals
-    return found, probed
+            probed = time, signals, cycles
+    return found, probed, settling
 
 
-def steering_figures(time, signals, gates=GATES):
-    """Steering skews and cascode bias shifts from a run near zero phase error."""
-    edges = cycle_edges(CYCLES)[-AVERAGED:]
+def steering_figures(time, signals, cycles, gates=GATES):
+    """Steering skews and cascode bias shifts from a run of the given cycles near zero phase error."""
+    edges = cycle_edges(cycles)[-AVERAGED:]
     skew_on, skew_off = steering_skews(time, signals, edges, gates)
     # the detector is held off until ENABLE_AT, so the biases are static before it
     static = (FIRST_EDGE, ENABLE_AT)
@@ -121,10 +138,10 @@ def main():
         vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
         vctrl = float(os.environ["SIGNOFF_VCTRL"])
         gates = locate_gates(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        charges, probed = charges_at(folder, "phase", vdda, vddd, vctrl, PHASES_PS, probed_phase=0, gates=gates)
+        charges, probed, settling = charges_at(folder, "phase", vdda, vddd, vctrl, PHASES_PS, probed_phase=0, gates=gates)
         error, segment, _ = slope_error_pct([p * 1e-12 for p in PHASES_PS], charges, ICP)
         other = SUPPLY_RANGE[0] if abs(vddd - SUPPLY_RANGE[1]) < abs(vddd - SUPPLY_RANGE[0]) else SUPPLY_RANGE[1]
-        split, _ = charges_at(folder, "split", vdda, other, vctrl, SPLIT_PHASES_PS)
+        split, _, split_settling = charges_at(folder, "split", vdda, other, vctrl, SPLIT_PHASES_PS)
         split_error, *_ = slope_error_pct([p * 1e-12 for p in SPLIT_PHASES_PS], split, ICP)
         skew_on, skew_off, shifts = steering_figures(*probed, gates)
     except (KeyError, ValueError, OSError, MeasureError) as error:
@@ -132,6 +149,7 @@ def main():
     for phase, value in zip(PHASES_PS, charges):
         print(f"charge_{'m' if phase < 0 else 'p'}{abs(phase)}ps_fc = {value * 1e15:.5g}")
     print(f"worst_segment_ps = {segment[0] * 1e12:.4g}")
+    print(f"near_zero_settling_fc = {max(settling, split_settling) * 1e15:.3g}")
     print(f"split_supply_vddd = {other:.3g}")
     print(f"split_slope_error_pct = {split_error:.4g}")
     print(f"steer_skew_on_ps = {skew_on * 1e12:.3g}")

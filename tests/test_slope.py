@@ -8,7 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from slope import GATES, bias_shift, locate_gates, steering_skews, steering_times  # noqa: E402
+import slope  # noqa: E402
+from pump_runs import FIRST_EDGE, deck  # noqa: E402
+from slope import GATES, bias_shift, charges_at, locate_gates, run_settings, steering_skews, steering_times  # noqa: E402
 
 PERIOD = 6.4e-9
 STEP = 1e-12
@@ -112,3 +114,76 @@ def test_gates_of_an_extraction_are_flattened():
 def test_a_netlist_without_the_gates_fails():
     with pytest.raises(MeasureError):
         locate_gates(".subckt spacp_cp up dn\nX0 xpump_gate_pout a b c sg13_lv_pmos\n.ends\n")
+
+
+# run settings near zero phase error
+
+def test_runs_near_zero_are_longer_and_tighter():
+    assert run_settings(-10) == run_settings(0) == run_settings(10) == (slope.NEAR_ZERO_CYCLES, slope.NEAR_ZERO_RELTOL)
+    assert run_settings(-100) == run_settings(500) == (slope.CYCLES, None)
+    assert slope.NEAR_ZERO_CYCLES > slope.CYCLES and slope.NEAR_ZERO_RELTOL < 1e-4
+
+
+def test_deck_overrides_reltol_only_when_asked(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    plain = deck(1.2, 1.2, 0.55, 0.0, 6, "run.txt")
+    tight = deck(1.2, 1.2, 0.55, 0.0, 6, "run.txt", reltol=1e-5)
+    assert "reltol" not in plain
+    lines = tight.splitlines()
+    option = lines.index(".options reltol=1e-05")
+    # after the header, so that it overrides the configuration's
+    assert option > lines.index('.include "header.spice"') and lines[option + 1].startswith(".tran")
+
+
+def fake_runs(monkeypatch, per_cycle):
+    """core_run answers with a current whose charge in cycle k is per_cycle(phase, k), and records its calls."""
+    calls = []
+
+    def core_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes, reltol=None):
+        calls.append((round(phase * 1e12), cycles, reltol))
+        time = FIRST_EDGE + PERIOD * np.linspace(0, cycles + 1.5, 200 * (cycles + 2))
+        current = np.zeros_like(time)
+        width = PERIOD / 20
+        for k in range(1, cycles + 1):
+            pulse = np.exp(-0.5 * ((time - FIRST_EDGE - k * PERIOD) / width) ** 2) / (width * np.sqrt(2 * np.pi))
+            current += per_cycle(phase * 1e12, k) * pulse
+        return time, {"i(vsense)": current}
+
+    monkeypatch.setattr(slope, "core_run", core_run)
+    return calls
+
+
+def test_charges_average_the_last_cycles_of_each_run(monkeypatch):
+    # settles to 1e-16 C per ps of phase, with a first-cycle error that the average must leave out
+    calls = fake_runs(monkeypatch, lambda phase, k: 1e-16 * phase + (5e-15 if k == 1 else 0))
+    charges, probed, settling = charges_at(".", "phase", 1.2, 1.2, 0.55, [-500, -10, 0, 10, 500])
+    assert charges == pytest.approx([-50e-15, -1e-15, 0, 1e-15, 50e-15], abs=2e-18)
+    assert probed is None and settling == pytest.approx(0, abs=2e-18)
+    assert calls == [(-500, 6, None), (-10, 10, 1e-5), (0, 10, 1e-5), (10, 10, 1e-5), (500, 6, None)]
+
+
+def test_charges_follow_a_slow_settling_to_its_end(monkeypatch):
+    # the charge creeps for 6 cycles, so a 6-cycle average reads low where the runs are short
+    fake_runs(monkeypatch, lambda phase, k: 1e-15 * min(k, 6) / 6)
+    charges, _, settling = charges_at(".", "phase", 1.2, 1.2, 0.55, [-100, 0])
+    assert charges[1] == pytest.approx(1e-15, abs=2e-18)
+    assert charges[0] == pytest.approx(18 / 24 * 1e-15, abs=2e-18)
+    # cycles 3 to 6 of the near-zero run average 0.75 fC against 1 fC at its end
+    assert settling == pytest.approx(0.25e-15, abs=2e-18)
+
+
+def test_settling_is_the_worst_of_the_near_zero_runs(monkeypatch):
+    # a creep at -10 ps only, in either order of the phases
+    for phases in ([-10, 10], [10, -10]):
+        fake_runs(monkeypatch, lambda phase, k: (1e-15 * min(k, 8) / 8 if phase < 0 else 0.0))
+        _, _, settling = charges_at(".", "phase", 1.2, 1.2, 0.55, phases)
+        # cycles 7 to 10 against 3 to 6: (7/8 + 3) / 4 - 18/32
+        assert settling == pytest.approx(0.40625e-15, abs=2e-18)
+
+
+def test_probed_run_comes_with_its_cycles(monkeypatch):
+    fake_runs(monkeypatch, lambda phase, k: 0.0)
+    _, probed, _ = charges_at(".", "phase", 1.2, 1.2, 0.55, [-500, 0, 500], probed_phase=0)
+    time, signals, cycles = probed
+    assert cycles == slope.NEAR_ZERO_CYCLES and time[-1] > FIRST_EDGE + cycles * PERIOD
