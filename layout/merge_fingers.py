@@ -41,7 +41,7 @@ def logical_lines(text):
 def parse_mos(line):
     """(name, nets, model, params) of a MOS instance line, or None for any other line."""
     words = line.split()
-    if len(words) < 6 or not words[0][0] in "xX":
+    if len(words) < 6 or words[0][0] not in "xX":
         return None
     plain = [word for word in words[1:] if "=" not in word]
     if len(plain) != 5 or plain[-1].lower() not in MOS_MODELS:
