@@ -7,7 +7,6 @@ spacp lock: the whole macro wakes from power-down and locks a bench VCO and divi
 .param vlock={ratio*vdd + 25e6/kvco}
 .param tpd=10n
 .param tstop=5.5u
-.param tlast={tstop - 100/fref}
 
 * supplies, with the bench drivers and the bias source on their own
 vdda vdda 0 {vdd}
@@ -45,18 +44,51 @@ cready ready 0 5f
 * reltol 1e-3 here halves the whole macro's run time against the configuration's 1e-4
 .options reltol=1e-3 klu
 .tran 100p {tstop}
-.meas tran ivdda avg i(vdda) from={tlast} to={tstop}
-.meas tran ivddd avg i(vddd) from={tlast} to={tstop}
-* the bias input's current is steady, so its power is the product of the two means
-.meas tran vbias_mean avg v(ibias) from={tlast} to={tstop}
-.meas tran ibias_mean avg i(vbias_pin) from={tlast} to={tstop}
-.meas tran power_mw param='(-ivdda*vdd - ivddd*vddd + vbias_mean*ibias_mean)*1e3'
-.meas tran ready_at find time when v(ready)={vddd/2} rise=1
+
+* values that the control block needs
+.csparam supply={vdd}
+.csparam digital={vddd}
+.csparam period={1/fref}
+.csparam tstop_run={tstop}
 
 .control
 save v(ref) v(fb) v(vctrl) v(ready) v(ibias) i(vdda) i(vddd) i(vbias_pin)
+
+* The run stops once lock_post sees lock held, checked every 0.2 us from 2 us, because the
+* corners lock from 3.2 to 5.4 us and tstop only caps the slowest. Deck .meas lines would not
+* run in a stopped analysis, so the measures follow the loop.
+let check = 2u
+stop when time > $&check
 run
+dowhile check < tstop_run
+  wrdata lock.txt v(ref) v(fb) v(vctrl)
+  set held = `python3 $ROOT/benches/lock_post.py --held lock.txt $&supply $&digital`
+  if $held > 0
+    break
+  end
+  let check = check + 0.2u
+  delete all
+  if check < tstop_run
+    stop when time > $&check
+  end
+  resume
+end
 wrdata lock.txt v(ref) v(fb) v(vctrl)
+
+* power over the last 100 cycles
+let tend = time[length(time) - 1]
+let tlast = tend - 100*period
+let half = digital/2
+meas tran ivdda avg i(vdda) from=$&tlast to=$&tend
+meas tran ivddd avg i(vddd) from=$&tlast to=$&tend
+* the bias input's current is steady, so its power is the product of the two means
+meas tran vbias_mean avg v(ibias) from=$&tlast to=$&tend
+meas tran ibias_mean avg i(vbias_pin) from=$&tlast to=$&tend
+let power_mw = (-ivdda*supply - ivddd*digital + vbias_mean*ibias_mean)*1e3
+print power_mw
+meas tran ready_at when v(ready)=$&half rise=1
+let run_us = tend*1e6
+print run_us
 * quit, or batch mode runs the analysis a second time
 quit
 .endc

@@ -106,6 +106,16 @@ def lock_time(time, ref, fb, vctrl, period, level, vlock, cycles=100, step_cycle
     return found
 
 
+def lock_held(time, ref, fb, vctrl, period, level, vlock, hold, cycles=100):
+    """True once lock_time's window ended at least hold before the last point, so a run may stop there."""
+    if hold <= 0:
+        raise MeasureError(f"hold of {hold} s is not a time to wait")
+    if time[-1] - time[0] <= cycles * period:
+        return False
+    found = lock_time(time, ref, fb, vctrl, period, level, vlock, cycles)
+    return found is not None and time[-1] - found >= hold
+
+
 def detrended_peak_to_peak(time, value, start):
     """Peak to peak of value after start, once a straight line fitted to it is taken away."""
     window = time >= start

@@ -10,8 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (MeasureError, charge, crossings, detrended_peak_to_peak, edge_differences, lock_time,  # noqa: E402
-                     lock_figures, read_wrdata, slope_error_pct, spur_dbc)
+from measure import (MeasureError, charge, crossings, detrended_peak_to_peak, edge_differences, lock_held,  # noqa: E402
+                     lock_time, lock_figures, read_wrdata, slope_error_pct, spur_dbc)
 
 PERIOD = 6.4e-9
 
@@ -247,3 +247,57 @@ def test_a_later_unlock_moves_the_lock_time_past_it():
     upset = lock_time(time, ref, fb, vctrl, PERIOD, 0.6, 0.6)
     assert steady < 110 * PERIOD
     assert upset > 215 * PERIOD
+
+
+# stopping the run once lock has held
+
+def test_lock_must_hold_before_the_run_may_stop():
+    # the first clean window ends near cycle 181, so 20 cycles of hold are there at 240 cycles and 80 are not
+    offsets = [20e-12 * (k % 2) if k < 80 else 5e-12 for k in range(240)]
+    time, ref, fb, vctrl = settling_case(offsets, 240)
+    assert lock_held(time, ref, fb, vctrl, PERIOD, 0.6, 0.6, 20 * PERIOD)
+    assert not lock_held(time, ref, fb, vctrl, PERIOD, 0.6, 0.6, 80 * PERIOD)
+
+
+def test_a_run_shorter_than_the_window_or_unlocked_may_not_stop():
+    time, ref, fb, vctrl = settling_case([5e-12] * 90, 90)
+    assert not lock_held(time, ref, fb, vctrl, PERIOD, 0.6, 0.6, PERIOD)
+    offsets = [5e-12 if k < 120 else 5e-12 + (k - 120) * 0.5e-12 for k in range(240)]
+    time, ref, fb, vctrl = settling_case(offsets, 240)
+    assert not lock_held(time, ref, fb, vctrl, PERIOD, 0.6, 0.6, PERIOD)
+
+
+def test_a_hold_of_nothing_is_refused():
+    time, ref, fb, vctrl = settling_case([5e-12] * 240, 240)
+    with pytest.raises(MeasureError):
+        lock_held(time, ref, fb, vctrl, PERIOD, 0.6, 0.6, 0)
+
+
+def held(path, *values):
+    arguments = [sys.executable, str(ROOT / "benches/lock_post.py"), "--held", str(path), *values]
+    return subprocess.run(arguments, capture_output=True, text=True)
+
+
+def test_lock_post_says_when_the_deck_may_stop(tmp_path):
+    vlock = 0.458 * 1.2 + 0.05
+    time = timeline(240)
+    ref = square(time, 1e-9)
+    write_columns(tmp_path / "lock.txt", time, ref, square(time, 1e-9 + 12e-12), np.full_like(time, vlock))
+    done = held(tmp_path / "lock.txt", "1.2", "1.2")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "1"
+    # 10 mV off the lock voltage of this supply
+    write_columns(tmp_path / "lock.txt", time, ref, square(time, 1e-9 + 12e-12), np.full_like(time, vlock + 0.01))
+    assert held(tmp_path / "lock.txt", "1.2", "1.2").stdout.strip() == "0"
+    # the same file read as a 1.08 V run is 55 mV off
+    write_columns(tmp_path / "lock.txt", time, ref, square(time, 1e-9 + 12e-12), np.full_like(time, vlock))
+    assert held(tmp_path / "lock.txt", "1.08", "1.08").stdout.strip() == "0"
+
+
+def test_lock_post_held_fails_on_missing_or_garbled_input(tmp_path):
+    done = held(tmp_path / "lock.txt", "1.2", "1.2")
+    assert done.returncode != 0 and done.stdout == ""
+    (tmp_path / "lock.txt").write_text("0 1 0 1\n")
+    assert held(tmp_path / "lock.txt", "1.2", "1.2").returncode != 0
+    assert held(tmp_path / "lock.txt", "1.2").returncode != 0
+    assert held(tmp_path / "lock.txt", "one", "1.2").returncode != 0
