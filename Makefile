@@ -75,7 +75,7 @@ CROSSED := ss_cold_hv,ff_hot_lv,ss_hot_vddd_hi,ss_cold_vddd_hi,ff_hot_vddd_lo,ff
 
 crossed: setup all
 	signoff sim benches/crossed.toml slope bufpm --corner $(CROSSED) --at vctrl=0.4,0.7 -j 4 --out build/crossed/pump & \
-	signoff sim benches/crossed.toml range mismatch pdown wake --corner $(CROSSED) --samples 0 -j 4 --out build/crossed/macro; \
+	signoff sim benches/crossed.toml range mismatch pdown wake --corner $(CROSSED) -j 4 --out build/crossed/macro; \
 	status=$$?; wait $$! && exit $$status
 
 clean:

@@ -248,16 +248,48 @@ Shared drain nodes loaded by straps
    drain strip. Each strap now reaches only its own strips (42 and 38 fF before the NMOS reference grew).
 
 Slope near zero on the extracted core (open)
-   On the extracted core the charge slope near zero phase error reaches about 2 Icp (117% error at tt and
-   46% at ff_cold, vctrl 0.55 V, ``signoff sim`` of the slope bench), where the schematic reads 5.8% at tt.
-   The extraction coupled the up and down phase splitters' tracks (dn_t to up_f 4.6 fF, dn_f to up_t
-   3.6 fF, dn_t to gate_pout 4.0 fF, 17.3 fF in all). A redraw with each side's drivers, off level and
-   cascodes on a stretch of their own took every up-to-down coupling to 0 fF and the switching nets'
-   coupling to dump from 14.3 to 3.3 fF, but the slope still read 27.7% at tt, 15.0% at ff_cold and 41.1%
-   at ss_cold, and it moved between 17.5 and 49.6% at tt among layouts with no up-to-down coupling at all
-   (the input loads of the two sides differed by 5 fF in the worst of them). A ±10 ps point moves the
-   figure by 25% for 0.25 fC, so the cause is still open. That redraw is kept on a branch of its own and is
-   not the layout that signs off here.
+   On the extracted core the charge slope near zero phase error reaches about 2 Icp: 106.5% at tt and
+   vctrl 0.55 V on the merged extraction with the bench's precise near-zero runs (``signoff sim`` of
+   ``slope_drawn``), where the schematic reads 1.8%. The cause is the wiring of the down side's steering
+   drivers. Removing capacitors from the merged netlist (6-cycle runs at tt) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Capacitors removed
+        - Slope error, -10 to 0 / 0 to +10 ps
+      * - all
+        - -11.9 / -6.2%
+      * - down drivers and cascode gates
+        - +2.7 / +3.0%
+      * - up drivers and cascode gates
+        - +47.8 / +35.6%
+      * - down drivers only (dn_f1, dn_t, dn_f)
+        - +11.0 / +10.3%
+      * - none, with the 20 driver devices twice as wide
+        - +29.4 / +32.4%
+
+   dn_t, dn_f and dn_f1 carry 39, 35 and 24 fF of wiring, most of it in each terminal's drop across the
+   26-track channel, against 2 and 4 um inverters and a pass gate. Within the 337 ps overlap at tt the
+   down steering never settles (gate_nout peaks 12 to 30 mV short of vcasn, where the schematic overshoots
+   by 90 mV), so the down side's charge moves 2.8 Icp per ps of pulse width. The detector is not involved
+   (its net width follows the phase error at 1.01 to 1.03 ps/ps). Three layouts were tried: the two sides
+   far apart, which removed every up-to-down coupling (15 to 41%, Magic's extraction and the old bench),
+   each driver's PMOS above its NMOS (dn_t and dn_f still 34 and 36 fF, 56.5 / 42.0%), and compact driver
+   blocks (below, if any). The row charge_slope_drawn holds the point at tt on the extracted core. The
+   dump-lead case reads 39.6% on the extracted core for the same reason, so its row, like charge_slope,
+   is judged on the schematic, as the specification holds the slope.
+
+Merged fingers
+   Magic extracts the drawn core finger by finger (228 fingers), which made each run about 2.5 times as
+   slow as the schematic. ``layout/merge_fingers.py`` merges the fingers of each device into one instance
+   with ``m`` and keeps every parasitic capacitor. Merging into ``ng`` with the summed width instead
+   under-counted the gate capacitance by 11% and a shared drain node's by 17 to 26% (small case of the
+   idle cascode and the PMOS current device), while ``m`` matched the finger-by-finger netlist to every
+   printed digit. With ``m`` each device takes one width and length draw in the mismatch runs, which is
+   slightly pessimistic. The 30-sample mismatch at tt reads -2.68 to +1.64% on the merged netlist and
+   -2.94 to +1.99% finger by finger (sigma 0.72 and 0.82%), and a 1.2 us piece of the lock run at tt took
+   798 s on the merged core against 824 s on the schematic.
 
 Benches and simulator
 ---------------------
@@ -296,3 +328,16 @@ Null search on unsettled runs
    The ripple bench's 10-cycle search runs left 0.1 to 0.6 fC a cycle at the null it found, because the
    charge per cycle was still settling. The search now runs 16 cycles and averages the last 4, from a first
    step that takes the slope as Icp, and at tt it agrees with the 100-cycle run within 0.001 fC.
+
+Slope figure from integration error (attempt 3 on charge_slope)
+   The slope bench's ±10 ps points differ by only 1 fC a cycle, and at the configuration's reltol of 1e-4
+   a single cycle's charge jumped by up to 0.15 fC with the time steps. The whole run of 60894c8 read
+   12.2, 10.9 and 11.5% at ss_cold 0.55 V, ss_cold 0.7 V and ss_hot 0.4 V. At ss_cold 0.55 V fully settled
+   16-cycle runs still read 10.5 and 11.1% at reltol 1e-4, -1.0 and +1.4% at 1e-5, and -2.4% on both
+   segments at 1e-6, which 1e-7 confirmed within 0.5 points. The bench's runs at -10, 0 and +10 ps (and
+   the split-supply pair) now use reltol 1e-6 and last 12 cycles, and the bench fails if the near-zero
+   slope still moves by more than 1% of Icp between the last 4 cycles and the 4 before. Every point
+   then meets the row, at 1.8 to 8.0% (``signoff sim`` at every corner and vctrl), and the two attempts
+   on the pump before this one (the identical phase splitters, the diode off levels) had been chasing
+   part of a numerical error. Each slope point now costs 13 to 16 minutes of one core instead of about 5.
+
