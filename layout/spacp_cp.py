@@ -33,7 +33,6 @@ TOPMETAL1 = (126, 0)
 
 # wiring pitches
 PITCH = 0.6          # straps, and the grid of drops
-DROP = 1.2           # between a driver's drops, to keep its input and output apart
 TRACK = 1.0          # channel tracks, wider to cut the coupling between switching nets
 WIRE = 0.3
 VIA = 0.19
@@ -89,7 +88,6 @@ DRIVERS = [
     ("xnonn", "nmos", 3, 0.13, 1, "gate_nout", "dn_t", "vcasn", "vss"),
     ("xnionn", "nmos", 3, 0.13, 1, "gate_nidle", "dn_f", "vcasn", "vss"),
 ]
-DRIVER_NAMES = {entry[0] for entry in DRIVERS}
 
 BUFFER = [
     ("XMinv1p", "pmos", 1, 0.13, 1, "en_b", "buf_en", "vdda", "vdda"),
@@ -147,15 +145,20 @@ CAPACITORS = {"Xcdump": ("dump", "vss", 32), "xcpoff": ("voffp", "vcasp", 26), "
 RESISTORS = {"XRn": ("ibuf_p", "nbias", 0.5, 35), "XRp": ("pbias", "ibuf_n", 0.5, 31)}
 
 # placement, left to right, with | between wells of different nets
+# Each side's driver chain sits in the row of the cascodes it drives, so that its inner nets and the two gate
+# nets stay on the tracks beside that row and never cross the channel.
+# A tuple is a cluster of devices in one ring or well of its own.
+UP_CHAIN = ["xu1p", "xu2p", "xutp", "xuxp1", "xuxp2", "|", ("xu1n", "xu2n", "xutn", "xuxn1", "xuxn2", "xpon", "xpion"),
+            "|", ("xpoff", "xpioff")]
+DN_CHAIN = ["xd1n", "xd2n", "xdtn", "xdxn1", "xdxn2", "|", ("xd1p", "xd2p", "xdtp", "xdxp1", "xdxp2"),
+            "|", ("xnon", "xnion"), "|", "xnoff", "xnioff", "xnonn", "xnionn"]
 TOP_ROW = ["XMinv1p", "XMinv2p", "XMoff_pbias", "XMoff_cas_p", "XMoff_mirror", "XMpref", "XMtail_p_en", "XMtail_p",
-           "ppair", "XMtop_left", "XMtop_right", "XMcas_p_left", "XMcas_p_right",
-           "xu1p", "xu2p", "xutp", "xuxp1", "xuxp2", "xd1p", "xd2p", "xdtp", "xdxp1", "xdxp2",
-           "|", "xpoff", "xpioff", "|", "xnon", "xnion", "|", "xpoffs", "xpoffd", "xpidle", "xpout", "xprefc", "pmirror",
+           "ppair", "XMtop_left", "XMtop_right", "XMcas_p_left", "XMcas_p_right", "xpoffs", "xpoffd",
+           *UP_CHAIN, "|", "xpidle", "xpout", "xprefc", "pmirror",
            "|", "resistors"]
 BOTTOM_ROW = ["XMinv1n", "XMinv2n", "XMoff_nbias", "XMoff_cas_n", "XMnref", "XMtail_n", "XMtail_n_en", "npair",
-              "XMcas_n_left", "XMcas_n_right", "XMsink_left", "XMsink_right", "XMsink_en",
-              "xu1n", "xu2n", "xutn", "xuxn1", "xuxn2", "xd1n", "xd2n", "xdtn", "xdxn1", "xdxn2",
-              "xpon", "xpion", "xnoff", "xnioff", "xnonn", "xnionn", "xnoffd", "xnoffs", "xnidle", "xnout", "xnrefc", "nmirror"]
+              "XMcas_n_left", "XMcas_n_right", "XMsink_left", "XMsink_right", "XMsink_en", "xnoffd", "xnoffs",
+              *DN_CHAIN, "xnidle", "xnout", "xnrefc", "nmirror"]
 
 
 def snap(value):
@@ -210,8 +213,9 @@ def assign_strips(name, finger_devices, devices, source):
 class Group:
     """A placed unit in its own coordinates: its cell, outline, Metal2 straps (net, y, x0, x1) and well net."""
 
-    def __init__(self, cell, box, straps, well):
+    def __init__(self, cell, box, straps, well, outlines=None):
         self.cell, self.box, self.straps, self.well = cell, box, straps, well
+        self.outlines = outlines or {}
 
 
 def mos_group(made, cache, name, kind, finger_w, l, finger_devices, devices, source, dummy_gate, ring):
@@ -230,14 +234,12 @@ def mos_group(made, cache, name, kind, finger_w, l, finger_devices, devices, sou
 
     width = max(strips) + 0.3
     slots = len(set(strip_nets)) + len(set(gate_nets)) + (1 if ring else 0)
-    x0, x1 = -0.4, max(width + 0.4, (slots + 1.5) * (DROP if name in DRIVER_NAMES else PITCH) + 0.4)
+    x0, x1 = -0.4, max(width + 0.4, (slots + 1.5) * PITCH + 0.4)
 
     # drain and source straps below the device
     # A mirror's source strap is wide, so that the fingers along it see the same source voltage.
     # Each strap reaches only its own strips, with room for a drop, to keep its capacitance down.
     def extent(xs):
-        if name in DRIVER_NAMES:
-            return x0, x1
         middle, half_width = (min(xs) + max(xs)) / 2, max((max(xs) - min(xs)) / 2 + 0.4, 1.5)
         return max(x0, middle - half_width), min(x1, middle + half_width)
 
@@ -322,6 +324,25 @@ def single(made, cache, entry):
     return mos_group(made, cache, name, kind, w / ng, l, ["m"] * ng, devices, source, gate, None)
 
 
+def cluster(made, cache, entries, members):
+    """Devices side by side in one ring (NMOS) or well (PMOS) on the first one's body net."""
+    kind, body = entries[members[0]][1], entries[members[0]][8]
+    cell = gdstk.Cell(members[0] + "_cluster")
+    straps, outlines, x, low, high = [], {}, 0.0, 0.0, 0.0
+    for member in members:
+        group = single(made, cache, entries[member])
+        offset = x - group.box[0]
+        cell.add(gdstk.Reference(group.cell, (offset, 0)))
+        for net, y, x0, x1 in group.straps:
+            strap = (net, y, x0 + offset, x1 + offset)
+            straps.append(strap)
+            outlines[strap] = (x, x + group.box[2] - group.box[0])
+        low, high = min(low, group.box[1]), max(high, group.box[3])
+        x += group.box[2] - group.box[0] + PITCH
+    box = guard_ring(cell, kind, [0.0, low, x - PITCH, high], body, straps)
+    return Group(cell, box, straps, body if kind == "pmos" else None, outlines)
+
+
 def resistors(made, cache):
     """Both rppd side by side in a substrate ring, each end strapped on Metal2."""
     cell = gdstk.Cell("resistors")
@@ -360,7 +381,8 @@ def build(out):
     made = {}
     entries = {entry[0]: entry for entry in PUMP + DRIVERS + BUFFER}
 
-    if missing := sorted(set(entries) - set(TOP_ROW + BOTTOM_ROW)):
+    placed = [member for name in TOP_ROW + BOTTOM_ROW for member in (name if isinstance(name, tuple) else [name])]
+    if missing := sorted(set(entries) - set(placed)):
         raise SystemExit(f"not placed in a row: {missing}")
 
     # groups
@@ -374,13 +396,17 @@ def build(out):
                               spec["devices"], spec["source"], spec["dummy_gate"], spec["ring"])
         elif name == "resistors":
             group = resistors(made, cache)
+        elif isinstance(name, tuple):
+            group = cluster(made, cache, entries, name)
         else:
             group = single(made, cache, entries[name])
-        if name in entries and entries[name][1] == "pmos" and entries[name][8] != "vdda":
-            body = entries[name][8]
-            group.cell = gdstk.Cell(name + "_well").add(gdstk.Reference(group.cell))
-            group.box = guard_ring(group.cell, "pmos", group.box, body, group.straps)
-            group.well = body
+        # A PMOS gets a well of its own unless it is on vdda in the top row, and an NMOS in the top row a substrate ring.
+        if name in entries:
+            kind, body = entries[name][1], entries[name][8]
+            if (kind == "pmos" and (body != "vdda" or name in BOTTOM_ROW)) or (kind == "nmos" and name in TOP_ROW):
+                group.cell = gdstk.Cell(name + "_ring").add(gdstk.Reference(group.cell))
+                group.box = guard_ring(group.cell, kind, group.box, body, group.straps)
+                group.well = body if kind == "pmos" else None
         groups[name] = group
 
     # rows: x positions from the left, after a column for the tap drops
@@ -494,9 +520,10 @@ def build(out):
     for places, to_global in ((top_places, lambda y: top_base + y), (bottom_places, lambda y: bottom_base - y)):
         for name, x in places:
             group = groups[name]
-            outline = (x + group.box[0] + 0.3, x + group.box[2] - 0.3)
             for net, y, x0, x1 in sorted(group.straps, key=lambda strap: strap[3] - strap[2]):
-                drop(net, x + x0, x + x1, to_global(y), DROP if name in DRIVER_NAMES else PITCH, outline)
+                left, right = group.outlines.get((net, y, x0, x1), group.box[::2])
+                outline = (x + left + 0.3, x + right - 0.3)
+                drop(net, x + x0, x + x1, to_global(y), PITCH, outline)
 
     # row taps: n+ along the top of each vdda well, p+ along the bottom of the NMOS row
     top_tap_y = top_base + max(groups[name].box[3] for name, _ in top_places if groups[name].well == "vdda") + 0.8
