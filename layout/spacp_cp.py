@@ -38,6 +38,7 @@ WIRE = 0.3
 VIA = 0.19
 GAP = 1.0            # between neighbouring groups
 
+COMPLEMENTS = [("up_t", "up_f"), ("dn_t", "dn_f")]
 PORTS = ["up", "dn", "vctrl", "iref_p", "iref_n", "vcasp", "vcasn", "ibuf_p", "ibuf_n", "buf_en", "vdda", "vss"]
 
 # device table: name, kind, w, l, ng, drain, gate, source, body
@@ -148,10 +149,10 @@ RESISTORS = {"XRn": ("ibuf_p", "nbias", 0.5, 35), "XRp": ("pbias", "ibuf_n", 0.5
 # Each side's driver chain sits in the row of the cascodes it drives, so that its inner nets and the two gate
 # nets stay on the tracks beside that row and never cross the channel.
 # A tuple is a cluster of devices in one ring or well of its own.
-UP_CHAIN = ["xu1p", "xu2p", "xutp", "xuxp1", "xuxp2", "|", ("xu1n", "xu2n", "xutn", "xuxn1", "xuxn2", "xpon", "xpion"),
+UP_CHAIN = [("xu1p", "xu2p", "xutp", "xuxp1", "xuxp2"), "|", ("xu1n", "xu2n", "xutn", "xuxn1", "xuxn2"), ("xpon", "xpion"),
             "|", ("xpoff", "xpioff")]
-DN_CHAIN = ["xd1n", "xd2n", "xdtn", "xdxn1", "xdxn2", "|", ("xd1p", "xd2p", "xdtp", "xdxp1", "xdxp2"),
-            "|", ("xnon", "xnion"), "|", "xnoff", "xnioff", "xnonn", "xnionn"]
+DN_CHAIN = [("xd1n", "xd2n", "xdtn", "xdxn1", "xdxn2"), "|", ("xd1p", "xd2p", "xdtp", "xdxp1", "xdxp2"), ("xnon", "xnion"),
+            "|", ("xnoff", "xnioff", "xnonn", "xnionn")]
 TOP_ROW = ["XMinv1p", "XMinv2p", "XMoff_pbias", "XMoff_cas_p", "XMoff_mirror", "XMpref", "XMtail_p_en", "XMtail_p",
            "ppair", "XMtop_left", "XMtop_right", "XMcas_p_left", "XMcas_p_right", "xpoffs", "xpoffd",
            *UP_CHAIN, "|", "xpidle", "xpout", "xprefc", "pmirror",
@@ -324,8 +325,8 @@ def single(made, cache, entry):
     return mos_group(made, cache, name, kind, w / ng, l, ["m"] * ng, devices, source, gate, None)
 
 
-def cluster(made, cache, entries, members):
-    """Devices side by side in one ring (NMOS) or well (PMOS) on the first one's body net."""
+def cluster(made, cache, entries, members, ring):
+    """Devices side by side, in one ring (NMOS) or well (PMOS) on the first one's body net where ring is set."""
     kind, body = entries[members[0]][1], entries[members[0]][8]
     cell = gdstk.Cell(members[0] + "_cluster")
     straps, outlines, x, low, high = [], {}, 0.0, 0.0, 0.0
@@ -339,7 +340,9 @@ def cluster(made, cache, entries, members):
             outlines[strap] = (x, x + group.box[2] - group.box[0])
         low, high = min(low, group.box[1]), max(high, group.box[3])
         x += group.box[2] - group.box[0] + PITCH
-    box = guard_ring(cell, kind, [0.0, low, x - PITCH, high], body, straps)
+    box = [0.0, low, x - PITCH, high]
+    if ring:
+        box = guard_ring(cell, kind, box, body, straps)
     return Group(cell, box, straps, body if kind == "pmos" else None, outlines)
 
 
@@ -397,7 +400,9 @@ def build(out):
         elif name == "resistors":
             group = resistors(made, cache)
         elif isinstance(name, tuple):
-            group = cluster(made, cache, entries, name)
+            kind, body = entries[name[0]][1], entries[name[0]][8]
+            ring = (kind == "pmos" and (body != "vdda" or name in BOTTOM_ROW)) or (kind == "nmos" and name in TOP_ROW)
+            group = cluster(made, cache, entries, name, ring)
         else:
             group = single(made, cache, entries[name])
         # A PMOS gets a well of its own unless it is on vdda in the top row, and an NMOS in the top row a substrate ring.
@@ -470,6 +475,16 @@ def build(out):
     # vctrl runs between the supply tracks, and dump beside vss, away from the switching nets.
     lines.sort(key=lambda line: (order[line["side"]], quiet.get(line["nets"][0], 0),
                                  sum(lean.get(net, 0) for net in line["nets"]) / len(line["nets"])))
+    # A phase splitter's two outputs swing in opposite directions, so their tracks get a quiet one between them.
+    for index in range(len(lines) - 1):
+        here, there = set(lines[index]["nets"]), set(lines[index + 1]["nets"])
+        if not any({first, second} <= here | there and not {first, second} <= here and not {first, second} <= there
+                   for first, second in COMPLEMENTS):
+            continue
+        if index + 2 < len(lines) and lines[index + 2]["side"] == lines[index]["side"]:
+            lines[index + 1], lines[index + 2] = lines[index + 2], lines[index + 1]
+        elif index > 0 and lines[index - 1]["side"] == lines[index]["side"]:
+            lines[index - 1], lines[index] = lines[index], lines[index - 1]
     track_y = {net: TRACK * (index + 1) for index, line in enumerate(lines) for net in line["nets"]}
     channel_top = TRACK * (len(lines) + 1)
 
