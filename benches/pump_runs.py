@@ -5,6 +5,7 @@ move by 10% at the corners and their voltages would misstate it.
 """
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -22,14 +23,57 @@ ROOT = Path(__file__).resolve().parent.parent
 PROBES = ("v(vctrl)", "i(vsense)", "v(xcore.xcp.dump)")
 
 
-def deck(vdda, vddd, vctrl, phase, cycles, data, probes=PROBES, reltol=None):
+# span about each ref edge where the pump's charge flows, widened by the phase error
+TIGHT_BEFORE = 0.4e-9
+TIGHT_AFTER = 1.8e-9
+# Runs with tight spans may take steps of up to 200 ps outside them. Their quiet parts carry under
+# 0.1 fC a cycle, and the 50 ps cap alone set half of a loose cycle's time points.
+TIGHT_RUN_MAX_STEP = 200e-12
+
+
+def tight_windows(cycles, tight_cycles, phase):
+    """Start and end of the spans of the last tight_cycles cycles that run at the tight tolerance."""
+    edges = cycle_edges(cycles)[-tight_cycles:]
+    return [(edge + min(phase, 0) - TIGHT_BEFORE, edge + max(phase, 0) + TIGHT_AFTER) for edge in edges]
+
+
+def configured_reltol(header):
+    """The reltol that the configuration's header sets."""
+    found = re.findall(r"^\s*\.options?\b.*?\breltol\s*=\s*([-+0-9.eE]+)", header, re.M | re.I)
+    if not found:
+        raise MeasureError("the configuration's header sets no reltol to return to between tight spans")
+    return float(found[-1])
+
+
+def tolerance_steps(windows, reltol, loose):
+    """Control lines that run the transient at loose, and at reltol inside each window."""
+    lines = []
+    for start, end in windows:
+        lines += [f"stop when time > {start:.6g}", "resume" if lines else "run", "delete all", f"option reltol={reltol:g}",
+                  f"stop when time > {end:.6g}", "resume", "delete all", f"option reltol={loose:g}"]
+    return "\n".join(lines + ["resume"])
+
+
+def deck(vdda, vddd, vctrl, phase, cycles, data, probes=PROBES, reltol=None, tight_cycles=None):
     """A transient of the core with fb lagging ref by phase (s), ending after the given cycles.
 
-    reltol, where given, overrides the configuration's for this run only.
+    reltol, where given, overrides the configuration's for this run only. With tight_cycles as well,
+    the run keeps the configuration's reltol except about the pump pulses of the last tight_cycles
+    cycles, which run at reltol.
     """
     saved = " ".join(probes)
-    tolerance = "" if reltol is None else f"\n.options reltol={reltol:g}"
+    tolerance = "" if reltol is None or tight_cycles else f"\n.options reltol={reltol:g}"
     stop = FIRST_EDGE + (cycles + 1.5) * PERIOD
+    run, max_step = "run", ""
+    if tight_cycles:
+        if reltol is None or not 0 < tight_cycles <= cycles:
+            raise MeasureError(f"{tight_cycles} tight cycles need a reltol and at most {cycles} cycles")
+        # The transient is stopped and resumed about every measured pulse, because only there does the
+        # charge move with the time steps. Each stop must be deleted before the resume, or ngspice stops
+        # again at the next time point.
+        loose = configured_reltol(Path(os.environ["SIGNOFF_HEADER"]).read_text())
+        run = tolerance_steps(tight_windows(cycles, tight_cycles, phase), reltol, loose)
+        max_step = f" 0 {TIGHT_RUN_MAX_STEP:g}"
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return f"""* spacp core at a fixed phase error
 .include "{header}"
@@ -66,10 +110,10 @@ vsense vcp vctrl 0
 cvco vctrl 0 200f
 
 .ic v(vctrl)={vctrl} v(xcore.vc1)={vctrl}
-.tran 50p {stop}
+.tran 50p {stop}{max_step}
 .control
 save {saved}
-run
+{run}
 wrdata {data} {saved}
 quit
 .endc
@@ -91,12 +135,12 @@ def simulate(folder, name, text):
     return log
 
 
-def core_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes=PROBES, reltol=None):
+def core_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes=PROBES, reltol=None, tight_cycles=None):
     """Time and a dict of the probed signals of one run of the core."""
     data = f"{name}.txt"
     # an old file of the same name must not stand in for a run that wrote nothing
     (Path(folder) / data).unlink(missing_ok=True)
-    simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data, probes, reltol))
+    simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data, probes, reltol, tight_cycles))
     time, signals = read_wrdata(Path(folder) / data, len(probes))
     return time, dict(zip(probes, signals))
 

@@ -22,9 +22,12 @@ SUPPLY_RANGE = (1.08, 1.32)
 # near-zero runs
 # Points 10 ps apart differ by only 1 fC a cycle. At the configuration's reltol of 1e-4 a run's charge
 # moved by up to 0.15 fC with its time steps, and it settles over about 10 cycles after the detector is
-# enabled. These runs therefore use reltol 1e-6 and last 12 cycles.
+# enabled. These runs therefore settle for 6 cycles at the configuration's reltol and then run 8 more
+# at reltol 1e-6, so that both the averaged cycles and the ones the settling check compares them with
+# are simulated at the tight tolerance.
 NEAR_PHASES_PS = [-10, 0, 10]
-NEAR_CYCLES = 12
+NEAR_CYCLES = 14
+NEAR_TIGHT_CYCLES = 2 * AVERAGED
 NEAR_RELTOL = 1e-6
 # a near-zero slope may move by at most this much of Icp between the last cycles and the ones before
 SETTLED_PCT = 1.0
@@ -101,12 +104,14 @@ def bias_shift(time, value, static, switching):
     return mean_over(time, value, *switching) - mean_over(time, value, *static)
 
 
-def charges_at(folder, tag, vdda, vddd, vctrl, phases, cycles, reltol=None, probed_phase=None, gates=GATES):
+def charges_at(folder, tag, vdda, vddd, vctrl, phases, cycles, reltol=None, probed_phase=None, gates=GATES,
+               tight_cycles=None):
     """Charge of every cycle at each phase error (ps), and the signals of the run at probed_phase."""
     found, probed = [], None
     for phase in phases:
         probes = steering_probes(gates) if phase == probed_phase else PROBES
-        time, signals = core_run(folder, f"{tag}{phase:+d}", vdda, vddd, vctrl, phase * 1e-12, cycles, probes, reltol)
+        time, signals = core_run(folder, f"{tag}{phase:+d}", vdda, vddd, vctrl, phase * 1e-12, cycles, probes, reltol,
+                                 tight_cycles)
         found.append(charges_per_cycle(time, signals["i(vsense)"], cycles))
         if phase == probed_phase:
             probed = time, signals
@@ -118,19 +123,21 @@ def settled(per_cycle, averaged=AVERAGED):
     return [np.mean(charges[-averaged:]) for charges in per_cycle]
 
 
-def settling_pct(phases_ps, per_cycle, icp=ICP, averaged=AVERAGED):
+def settling_pct(phases_ps, per_cycle, icp=ICP, averaged=AVERAGED, tight_cycles=None):
     """Largest change of a segment's slope, in percent of icp, from the cycles before the last ones to the last ones."""
     if any(len(charges) < 2 * averaged for charges in per_cycle):
         raise MeasureError(f"a settling check needs {2 * averaged} cycles a run")
+    if tight_cycles is not None and tight_cycles < 2 * averaged:
+        raise MeasureError(f"a settling check needs {2 * averaged} cycles at the tight tolerance, not {tight_cycles}")
     phases = [phase * 1e-12 for phase in phases_ps]
     *_, last = slope_error_pct(phases, settled(per_cycle, averaged), icp)
     *_, before = slope_error_pct(phases, [np.mean(charges[-2 * averaged:-averaged]) for charges in per_cycle], icp)
     return 100 * float(np.max(np.abs(last - before))) / icp
 
 
-def near_settling(*runs):
+def near_settling(*runs, tight_cycles=NEAR_TIGHT_CYCLES):
     """Worst settling_pct over (phases_ps, per_cycle) sets of runs; unsettled runs give no figure."""
-    worst = max(settling_pct(phases, per_cycle) for phases, per_cycle in runs)
+    worst = max(settling_pct(phases, per_cycle, tight_cycles=tight_cycles) for phases, per_cycle in runs)
     if not worst <= SETTLED_PCT:
         raise MeasureError(f"the near-zero slope still moved by {worst:.3g}% of Icp over the last cycles")
     return worst
@@ -157,12 +164,13 @@ def main():
         far_phases = [phase for phase in PHASES_PS if phase not in NEAR_PHASES_PS]
         far, _ = charges_at(folder, "phase", vdda, vddd, vctrl, far_phases, CYCLES)
         near, probed = charges_at(folder, "phase", vdda, vddd, vctrl, NEAR_PHASES_PS, NEAR_CYCLES, NEAR_RELTOL,
-                                  probed_phase=0, gates=gates)
+                                  probed_phase=0, gates=gates, tight_cycles=NEAR_TIGHT_CYCLES)
         found = dict(zip(far_phases + NEAR_PHASES_PS, settled(far) + settled(near)))
         charges = [found[phase] for phase in PHASES_PS]
         error, segment, _ = slope_error_pct([p * 1e-12 for p in PHASES_PS], charges, ICP)
         other = SUPPLY_RANGE[0] if abs(vddd - SUPPLY_RANGE[1]) < abs(vddd - SUPPLY_RANGE[0]) else SUPPLY_RANGE[1]
-        split, _ = charges_at(folder, "split", vdda, other, vctrl, SPLIT_PHASES_PS, NEAR_CYCLES, NEAR_RELTOL)
+        split, _ = charges_at(folder, "split", vdda, other, vctrl, SPLIT_PHASES_PS, NEAR_CYCLES, NEAR_RELTOL,
+                              tight_cycles=NEAR_TIGHT_CYCLES)
         split_error, *_ = slope_error_pct([p * 1e-12 for p in SPLIT_PHASES_PS], settled(split), ICP)
         settling = near_settling((NEAR_PHASES_PS, near), (SPLIT_PHASES_PS, split))
         skew_on, skew_off, shifts = steering_figures(*probed, gates)

@@ -9,9 +9,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import slope  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from pump_runs import FIRST_EDGE, deck  # noqa: E402
-from slope import (GATES, bias_shift, charges_at, locate_gates, near_settling, settled, settling_pct,  # noqa: E402
-                   steering_skews, steering_times)
+from pump_runs import FIRST_EDGE, configured_reltol, cycle_edges, deck, tight_windows  # noqa: E402
+from slope import (AVERAGED, GATES, NEAR_CYCLES, NEAR_TIGHT_CYCLES, bias_shift, charges_at, locate_gates,  # noqa: E402
+                   near_settling, settled, settling_pct, steering_skews, steering_times)
 
 PERIOD = 6.4e-9
 STEP = 1e-12
@@ -178,17 +178,17 @@ def test_garbled_or_missing_near_runs_give_no_figure():
 def test_charges_at_passes_cycles_and_tolerance_to_each_run(monkeypatch, tmp_path):
     calls = []
 
-    def fake_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes, reltol):
-        calls.append((name, phase, cycles, reltol))
+    def fake_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes, reltol, tight_cycles):
+        calls.append((name, phase, cycles, reltol, tight_cycles))
         time = np.arange(0, FIRST_EDGE + (cycles + 1.5) * PERIOD, 5e-12)
         # 1 uA from the first edge on: 6.4 fC in each whole cycle
         return time, {"i(vsense)": np.where(time > FIRST_EDGE, 1e-6, 0.0)}
 
     monkeypatch.setattr(slope, "core_run", fake_run)
-    found, probed = charges_at(tmp_path, "phase", 1.08, 1.08, 0.55, [-10, 10], 12, 1e-6)
-    assert [call[1:] for call in calls] == [(-10e-12, 12, 1e-6), (10e-12, 12, 1e-6)]
+    found, probed = charges_at(tmp_path, "phase", 1.08, 1.08, 0.55, [-10, 10], 14, 1e-6, tight_cycles=8)
+    assert [call[1:] for call in calls] == [(-10e-12, 14, 1e-6, 8), (10e-12, 14, 1e-6, 8)]
     assert [call[0] for call in calls] == ["phase-10", "phase+10"]
-    assert [len(charges) for charges in found] == [12, 12]
+    assert [len(charges) for charges in found] == [14, 14]
     assert np.concatenate(found) == pytest.approx(6.4e-15, rel=1e-3)
     assert probed is None
 
@@ -200,3 +200,81 @@ def test_a_run_tolerance_follows_the_includes(monkeypatch, tmp_path):
     assert ".options reltol=1e-06" in lines
     assert lines.index(".options reltol=1e-06") > max(i for i, line in enumerate(lines) if line.startswith(".include"))
     assert not any(line.startswith(".option") for line in deck(1.08, 1.08, 0.55, 0.0, 12, "out.txt").splitlines())
+
+
+# tolerance switched during a run
+
+@pytest.fixture
+def header(monkeypatch, tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.option seed=1 method=gear reltol=3e-4\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return path
+
+
+def control_lines(text):
+    lines = text.splitlines()
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
+
+
+def test_a_run_tightens_its_tolerance_about_each_measured_pulse(header):
+    text = deck(1.08, 1.08, 0.55, 0.0, 14, "out.txt", reltol=1e-6, tight_cycles=8)
+    assert not any(line.startswith(".option") for line in text.splitlines())
+    control = control_lines(text)
+    steps = control[1:control.index("wrdata out.txt v(vctrl) i(vsense) v(xcore.xcp.dump)")]
+    assert steps[:8] == ["stop when time > 4.64e-08", "run", "delete all", "option reltol=1e-06",
+                         "stop when time > 4.86e-08", "resume", "delete all", "option reltol=0.0003"]
+    assert steps[-1] == "resume"
+    assert steps.count("option reltol=1e-06") == 8 and steps.count("option reltol=0.0003") == 8
+    assert steps.count("delete all") == steps.count("run") + steps.count("resume") - 1
+    times = [float(line.split(">")[1]) for line in steps if line.startswith("stop when time >")]
+    assert times == sorted(times) and len(times) == 16
+
+
+def test_every_tight_span_covers_one_pulse_of_the_compared_cycles():
+    edges = cycle_edges(14)
+    windows = tight_windows(14, 8, 0.0)
+    assert len(windows) == 8
+    for edge, (start, end) in zip(edges[-8:], windows):
+        assert start < edge and end > edge + 1.2e-9 and end - start < PERIOD / 2
+    assert all(start > edges[5] + PERIOD / 2 for start, _ in windows)
+
+
+@pytest.mark.parametrize("phase", [-10e-12, 10e-12])
+def test_a_tight_span_widens_with_the_phase_error(phase):
+    (start, end), = tight_windows(14, 1, phase)
+    (start0, end0), = tight_windows(14, 1, 0.0)
+    assert start0 - start == pytest.approx(max(-phase, 0), abs=1e-15)
+    assert end - end0 == pytest.approx(max(phase, 0), abs=1e-15)
+
+
+def test_the_loose_tolerance_is_the_configuration_one():
+    assert configured_reltol(".option seed=1 method=gear reltol=1e-4\n") == 1e-4
+    assert configured_reltol(".OPTIONS RELTOL = 2e-5\n.option reltol=5e-4\n") == 5e-4
+    with pytest.raises(MeasureError):
+        configured_reltol(".option seed=1 method=gear\n* reltol=1e-4\n")
+
+
+@pytest.mark.parametrize("reltol, tight_cycles", [(None, 8), (1e-6, 15), (1e-6, -1)])
+def test_a_switch_without_a_tolerance_or_cycles_to_tighten_fails(header, reltol, tight_cycles):
+    with pytest.raises(MeasureError):
+        deck(1.08, 1.08, 0.55, 0.0, 14, "out.txt", reltol=reltol, tight_cycles=tight_cycles)
+
+
+def test_a_header_without_a_reltol_fails(header):
+    header.write_text("* tt\n.option seed=1 method=gear\n")
+    with pytest.raises(MeasureError):
+        deck(1.08, 1.08, 0.55, 0.0, 14, "out.txt", reltol=1e-6, tight_cycles=8)
+
+
+def test_the_near_runs_compare_only_tight_cycles():
+    assert NEAR_TIGHT_CYCLES >= 2 * AVERAGED
+    assert NEAR_CYCLES > NEAR_TIGHT_CYCLES
+
+
+def test_a_check_that_reaches_into_loose_cycles_fails():
+    runs = ([-10, 0, 10], ideal_cycles([-10, 0, 10], cycles=14))
+    assert near_settling(runs, tight_cycles=8) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        near_settling(runs, tight_cycles=6)
