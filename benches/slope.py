@@ -23,8 +23,8 @@ SUPPLY_RANGE = (1.08, 1.32)
 # Points 10 ps apart differ by only 1 fC a cycle. At the configuration's reltol of 1e-4 a run's charge
 # moved by up to 0.15 fC with its time steps, and it settles over about 10 cycles after the detector is
 # enabled. These runs therefore settle for 6 cycles at the configuration's reltol and then run 8 more
-# at reltol 1e-6, so that both the averaged cycles and the ones the settling check compares them with
-# are simulated at the tight tolerance.
+# whose pump pulses are simulated at reltol 1e-6. Both the averaged cycles and the ones the settling
+# check compares them with are among these 8.
 NEAR_PHASES_PS = [-10, 0, 10]
 NEAR_CYCLES = 14
 NEAR_TIGHT_CYCLES = 2 * AVERAGED
