@@ -168,12 +168,12 @@ those of 60894c8, so the pump core is the schematic). Nothing failed.
      - 4.42
      - 0.058 / 0.058
      - -2.23 to +1.18
-     - WAKE_ff_cold_vddd_lo
+     - 0.010
    * - ff_cold_wcs
      - 4.10
      - 0.060 / 0.058
      - -2.47 to +0.36
-     - WAKE_ff_cold_wcs
+     - 0.220
    * - ss_hot_bcs
      - 12.22
      - 0.067 / 0.067
