@@ -57,6 +57,19 @@ Two settings were tried on a 1.2 us piece of the run at tt and not taken:
 The edges, not the step cap, set the cost, and the sequencer's kit flip-flops are still two thirds of each
 Newton iteration.
 
+A profile of the first 1.2 us at tt (``rusage all``) puts 735 of 804 s in device evaluation, at 4.0 Newton
+iterations a point. The sequencer holds 434 of the macro's 664 transistors (352 in its eleven kit
+flip-flops), so it costs about 60% of every lock run although its clock is gated off after release.
+
+The runs now stop once lock has held. From 2 us on, every 0.2 us, the deck writes its edges and asks
+``lock_post.py --held`` whether the lock criterion has been met and held for 0.25 us past the end of the
+first locked 100-cycle window. 5.5 us stays as the cap for the slowest corner, and ``lock_post.py`` still
+judges the last 100 cycles of whatever ran. Each stop adds a breakpoint, so a stopped run is not identical
+to an uninterrupted one: over 0.6 us at tt vctrl differed by 0.23 mV at most and the edges by 0.6 ps,
+except three edges of the pull-in (6.5 to 15.7 ps), far inside the lock window. At ff_cold the run
+stopped at 3.6 us after 42 minutes (lock shown at 3.216 us), where the whole run of 60894c8 took 70
+minutes.
+
 Ripple bench
 ------------
 
@@ -66,12 +79,24 @@ the charge per cycle was still settling. It now takes a first step from Icp and 
 cycles, and the search agreed with the 100-cycle run within 0.001 fC (24-cycle search, 8.5 minutes for
 the whole bench at one point).
 
+Slope bench
+-----------
+
+The slope bench's points at -10, 0 and +10 ps (and the split-supply pair) need about 0.05 fC a cycle of
+precision, which the configuration's reltol of 1e-4 does not give (see the design notes). Running them at
+1e-6 for 12 cycles cost 13 to 16 minutes of one core a point. They now settle for 6 cycles at the
+configuration's reltol and run the last 8 cycles at 1e-6 only from 0.4 ns before to 1.8 ns after each ref
+edge (the span widens with the phase error), with a 200 ps step cap between the spans. The figures agreed
+with the 1e-6 runs exactly at tt 0.55 V, ss_cold 0.55 V and ss_hot 0.7 V, and within 0.15 points at
+ff_cold and ff_hot 0.55 V, and the charges within 0.006 fC. Each near-zero run takes 56 to 84 s instead
+of 92 to 144 s, and a point about 9 minutes.
+
 Extracted core
 --------------
 
-The extraction of spacp_cp holds 233 devices where the schematic holds 72, because the common-centroid
-mirrors and the interleaved input pairs are drawn finger by finger. A ripple run on the extracted core
-took 2.3 to 2.7 minutes for each 17-cycle search run and 12.3 minutes for the 100-cycle run, about 2.5
-times the schematic's, and a whole run with the extracted core in every bench was on course for well over
-two hours. The macro's configuration therefore simulates the schematic core, and the drawn core signs off
-in its own configuration. An extraction with the parallel fingers merged is listed as an open item.
+Magic's extraction of spacp_cp holds 233 devices where the schematic holds 72, because the
+common-centroid mirrors and the interleaved input pairs are drawn finger by finger, and a run on it took
+about 2.5 times as long as on the schematic. The macro's configuration simulates the extraction with
+the fingers of each device merged into one instance (``layout/merge_fingers.py``), which costs what the
+schematic costs: a 1.2 us piece of the lock run at tt took 798 s against 824 s, and the mismatch bench 71
+against 67 s at tt.
