@@ -237,7 +237,8 @@ Well taps too far from the channel
 Ripple from the first wiring
    The first layout read 1.78 mV of ripple at tt and vctrl 0.4 V where the schematic read 1.02 mV, from
    coupling between switching nets and vctrl. vctrl now runs between the vss and vdda tracks, tracks are on
-   a 1 um pitch and the driver drops are 1.2 um apart, and the extracted core reads 1.00 mV there.
+   a 1 um pitch and the driver drops were 1.2 um apart, and the extracted core read 1.00 mV there. The
+   drivers have since moved beside their cascodes (below).
 
 Long mirror source straps
    A 0.3 um strap along the 150 um mirror would drop an estimated 2 to 5% of the current, which a
@@ -249,8 +250,8 @@ Shared drain nodes loaded by straps
 
 Slope near zero on the extracted core (open)
    On the extracted core the charge slope near zero phase error reaches about 2 Icp: 106.5% at tt and
-   vctrl 0.55 V on the merged extraction with the bench's precise near-zero runs (``signoff sim`` of
-   ``slope_drawn``), where the schematic reads 1.8%. The cause is the wiring of the down side's steering
+   vctrl 0.55 V on the merged extraction of the first drawn drivers, with the bench's precise near-zero
+   runs, where the schematic read 1.8%. The cause is the wiring of the down side's steering
    drivers. Removing capacitors from the merged netlist (6-cycle runs at tt) gave:
 
    .. list-table::
@@ -273,12 +274,33 @@ Slope near zero on the extracted core (open)
    26-track channel, against 2 and 4 um inverters and a pass gate. Within the 337 ps overlap at tt the
    down steering never settles (gate_nout peaks 12 to 30 mV short of vcasn, where the schematic overshoots
    by 90 mV), so the down side's charge moves 2.8 Icp per ps of pulse width. The detector is not involved
-   (its net width follows the phase error at 1.01 to 1.03 ps/ps). Three layouts were tried: the two sides
-   far apart, which removed every up-to-down coupling (15 to 41%, Magic's extraction and the old bench),
-   each driver's PMOS above its NMOS (dn_t and dn_f still 34 and 36 fF, 56.5 / 42.0%), and compact driver
-   blocks (below, if any). The row charge_slope_drawn holds the point at tt on the extracted core. The
-   dump-lead case reads 39.6% on the extracted core for the same reason, so its row, like charge_slope,
-   is judged on the schematic, as the specification holds the slope.
+   (its net width follows the phase error at 1.01 to 1.03 ps/ps).
+
+   Four changes were tried, each read at tt and vctrl 0.55 V with ``signoff sim`` of the slope bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Drawn core
+        - Slope error
+      * - the two sides far apart, every up-to-down coupling removed (Magic's extraction, 6-cycle bench)
+        - 15 to 41% (tt, ff_cold, ss_cold)
+      * - each driver's PMOS above its NMOS (dn_t and dn_f still 34 and 36 fF)
+        - 56.5%
+      * - each side's driver chain in the row of the cascodes it drives, inner nets on tracks beside it
+        - 56.6% (ss_cold 119.8%, the down side 38 ps late)
+      * - the same, with a free track between each splitter's outputs and splitters twice as wide
+        - 10.52% (tt 0.4 V 9.99%, ss_cold 6.66%, ff_cold 14.11%)
+
+   The last is the drawn core now. Its splitter nets carry 25 to 35 fF and its gate nets 15 to 21 fF, and
+   no up-to-down coupling is left. With 25 fF on each splitter net and 20 fF on each gate net added to the
+   schematic, the first splitter sizes read 31.7% at tt and the doubled ones 6.5%, so the wiring alone
+   explains the failure. At ff_cold the up side now steers 13 ps after the down side. A 4 um up on-device
+   brought ff_cold to 11.1% and tt to 10.1% but was not taken without its other checks. The wiring could
+   come well under 10 fF only with a hand-packed driver cell wired in Metal1. The row charge_slope_drawn
+   holds the point at tt on the extracted core and stands open. The dump-lead case read 39.6% on the
+   extracted core of the first drawn drivers, for the same reason, so its row, like charge_slope, is
+   judged on the schematic, as the specification holds the slope.
 
 Merged fingers
    Magic extracts the drawn core finger by finger (228 fingers), which made each run about 2.5 times as
@@ -335,9 +357,10 @@ Slope figure from integration error (attempt 3 on charge_slope)
    12.2, 10.9 and 11.5% at ss_cold 0.55 V, ss_cold 0.7 V and ss_hot 0.4 V. At ss_cold 0.55 V fully settled
    16-cycle runs still read 10.5 and 11.1% at reltol 1e-4, -1.0 and +1.4% at 1e-5, and -2.4% on both
    segments at 1e-6, which 1e-7 confirmed within 0.5 points. The bench's runs at -10, 0 and +10 ps (and
-   the split-supply pair) now use reltol 1e-6 and last 12 cycles, and the bench fails if the near-zero
-   slope still moves by more than 1% of Icp between the last 4 cycles and the 4 before. Every point
+   the split-supply pair) now run their last 8 cycles at reltol 1e-6 around each pump pulse (see
+   ``doc/timing.rst``), and the bench fails if the near-zero slope still moves by more than 1% of Icp
+   between the last 4 cycles and the 4 before. Every point
    then meets the row, at 1.8 to 8.0% (``signoff sim`` at every corner and vctrl), and the two attempts
    on the pump before this one (the identical phase splitters, the diode off levels) had been chasing
-   part of a numerical error. Each slope point now costs 13 to 16 minutes of one core instead of about 5.
+   part of a numerical error.
 
