@@ -63,7 +63,7 @@ plan added the cases R1 to R3, and a review of the landed design the cases RV1 t
      - The 1x mirror references sat outside the drawn core, though they carry most of the mismatch.
      - minor
      - The reference devices are inside ``spacp_pump``.
-     - ``mismatch`` (on the extracted core once drawn).
+     - ``mismatch``, on the extracted core.
    * - DR9
      - vddd and vdda at opposite extremes were never simulated.
      - minor
@@ -145,18 +145,19 @@ plan added the cases R1 to R3, and a review of the landed design the cases RV1 t
      - The lock bench held the divider's phase at zero until release, the one start that no chip has.
      - serious
      - The bench VCO and divider run freely from t = 0, from the power-down operating point, and the VCO
-       is 25 MHz low at the preset voltage. The runs last 5.5 us, and in the whole run of 60894c8 every
-       corner locked, with lock shown 3.2 to 5.4 us into the run (the end of the first 100-cycle window
-       that meets the criterion).
+       is 25 MHz low at the preset voltage. The runs stop once lock has held for 0.25 us, at 5.5 us at the
+       latest, and in the whole run of eb21f76 every corner locked, with lock shown 2.8 to 4.7 us into
+       the run (the end of the first 100-cycle window that meets the criterion).
      - ``lock`` at every corner, which prints lock_shown_us.
    * - RV4
      - The whole CI run took 64 minutes and 413 CPU minutes before the new benches were added.
      - serious
      - Each cut was checked against a run without it: the ripple search now runs 16 settled cycles a step
        from a first step at Icp, and agrees with the 100-cycle run within 0.001 fC at tt (0.1 to 0.6 fC
-       before). A 1 ns TMAX saved only 7% of the lock run and was not taken. The longest benches start
-       first. The lock runs themselves had to grow for RV3, and the whole run is still over 90 minutes
-       (listed as ci_run_time).
+       before). The lock runs stop once lock has held for 0.25 us (5.5 us is only the cap), the slope
+       bench tightens its tolerance only around the pulses of its near-zero runs, and the drawn core is
+       simulated with its fingers merged. A 1 ns TMAX saved only 7% of the lock run and was not taken. The
+       whole run of eb21f76 took 77.5 minutes and 558 CPU minutes.
      - ``doc/timing.rst``, from the whole CI run.
    * - RV5
      - A deliberate 1.6% narrowing of the NMOS reference copy kept the worst point of each mismatch sample at
@@ -211,7 +212,9 @@ plan added the cases R1 to R3, and a review of the landed design the cases RV1 t
      - Both sides' drivers are identical phase splitters. Each cascode gate swings between its bias and a
        local off level one diode from it, and the diodes' fixed current ends in the bias net, so the gate
        charge no longer moves vcasp and vcasn (under 5 mV at every corner, 26 to 41 mV before). On the
-       schematic the ripple is 0.45 to 1.56 mV at every corner and vctrl. The drawn core couples the two
-       sides' splitter tracks, which breaks the slope near zero on the extracted core.
+       schematic the ripple was 0.45 to 1.56 mV at every corner and vctrl, and on the extracted core it is
+       0.39 to 0.97 mV (whole run of eb21f76). The drawn drivers' wiring first broke the slope near zero on
+       the extraction (106.5% at tt). Each side's driver chain now sits beside its cascodes and the
+       splitters are twice as wide, and the row charge_slope_drawn reads 9.96% at tt and vctrl 0.55 V.
      - ``ripple`` and ``slope`` at every corner; ``slope`` prints the steering skews and the cascode bias
        shifts.

@@ -7,24 +7,64 @@ table of each bench's minutes is written by ``tools/run_times.py`` from the run 
 Whole CI run
 ------------
 
-The whole run of commit 60894c8 (``.ci/run`` in a fresh clone with an empty HOME) started at 12:05. The
-build, with the layout's PCells made from scratch, and the unit tests took about 3 minutes, and the drawn
-core's own configuration about a minute (SIGNOFF PASS). In the macro's configuration the five lock runs
-started at 12:08 and ended 53 (ss_hot), 57 (ss_cold), 60 (ff_hot), 62 (tt) and 70 minutes (ff_cold)
-later, while the other benches shared the three remaining cores: mismatch took about 5 minutes for its
-150 runs and each ripple point about 10 minutes. The whole run ended at 13:34, after 89 minutes and 592
-CPU minutes, in SIGNOFF OPEN. Two other workers' simulations ran beside it at low priority for most of
-that time. 89 minutes is at the edge of the 90 that the run must stay under, with no room for the model
-and the sequencer's flow. The lock runs, at 5.5 us each, now
-need about five hours of one core, against 2.5 hours before the free-running start, and they bound the
-run however the rest is cut.
+The whole run of commit eb21f76 (``.ci/run`` in a fresh clone with an empty HOME, nothing else on the
+machine) took 77.5 minutes and 558 CPU minutes. The build, the unit tests and the drawn core's own
+configuration took about 3 minutes. In the macro's configuration the lock runs stopped once lock had held
+(ss_hot and ss_cold after 3.2 us, ff_hot and ff_cold after 3.4 us, tt after 5.0 us), the longest after
+48.5 minutes. Minutes of one core for each bench, from ``tools/run_times.py`` over the run's folders:
 
-signoff starts the runs in the order of the rows of the locked limits, not of the ``[[bench]]`` entries: the
-lock runs first, then mismatch, ripple, slope and bufpm, and the wake runs only after those. The lock runs
-are the long pole, so the other benches share the three cores that the five lock runs leave free.
+.. list-table::
+   :header-rows: 1
 
-A 2-core machine can't run the whole sign-off within CI's 120 minutes: the five lock runs alone are about
-five hours of one core.
+   * - Bench
+     - Runs
+     - Minutes, summed
+     - Longest run, minutes
+   * - lock
+     - 5
+     - 179.0
+     - 48.5
+   * - slope
+     - 15
+     - 133.9
+     - 10.5
+   * - ripple
+     - 15
+     - 115.9
+     - 9.7
+   * - wake
+     - 5
+     - 73.0
+     - 16.0
+   * - range
+     - 5
+     - 16.3
+     - 3.7
+   * - mismatch
+     - 150
+     - 13.2
+     - 0.1
+   * - dump_lead
+     - 1
+     - 10.6
+     - 10.6
+   * - slope_drawn
+     - 1
+     - 9.3
+     - 9.3
+   * - pdown
+     - 2
+     - 6.2
+     - 3.4
+   * - bufpm
+     - 15
+     - 0.6
+     - 0.1
+
+The run before, of commit 60894c8, took 89 minutes and 592 CPU minutes with two other workers'
+simulations beside it, its 5.5 us lock runs 53 to 70 minutes each. signoff starts the runs in the order
+of the rows of the locked limits, so the lock runs start first and the other benches share the cores
+that they leave. A 2-core machine can't run the whole sign-off within CI's 120 minutes.
 
 Lock bench
 ----------

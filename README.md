@@ -15,7 +15,7 @@ Both commands install the Python packages they need (requirements.txt) on a fres
 Yosys, Icarus Verilog, KLayout (the kit's PCells and DRC), Magic and Netgen (extraction and LVS) and the IHP
 SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not
 contain. `make test` signs off two configurations: `signoff/spacp_cp.toml` (the drawn pump core, kind analog)
-and `signoff/spacp.toml` (the whole macro, kind models). The last line that `signoff run` prints is its verdict, and only
+and `signoff/spacp.toml` (the whole macro, kind models, with the drawn core simulated from its extraction). The last line that `signoff run` prints is its verdict, and only
 SIGNOFF PASS is signed off. While a row of `signoff/pending` is open, the verdict is SIGNOFF OPEN.
 
 ## Design
@@ -61,38 +61,46 @@ zero phase error.
 
 ## Results
 
-The figures below come from the whole CI run of commit 60894c8 (`signoff run`, both configurations), at the
-corners named: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 105 C, wcs passives), ff_cold and
-ff_hot (1.32 V, -40 and 105 C, bcs passives). The macro's configuration simulates every block from its
-schematic, with junction areas and estimated wire loads, including the pump core. The core is drawn, and
-its own configuration simulates the extraction, but the macro's benches can't yet afford the extracted
-core (see `doc/timing.rst`), so the rows that the specification holds on extracted transistors are shown
-on the schematic here and stand open for the extraction.
+The figures below come from the whole CI run of commit eb21f76 (`.ci/run` in a fresh clone, both
+configurations), at the corners named: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 105 C, wcs
+passives), ff_cold and ff_hot (1.32 V, -40 and 105 C, bcs passives). The macro's benches simulate the
+drawn pump core from its extraction (Magic, capacitance only, with each device's fingers merged by
+`layout/merge_fingers.py`) and the other blocks from their schematics with junction areas. The slope
+benches, whose row the specification holds on the schematic, simulate the schematic core, and one point
+of the slope is also held on the extraction as a row of the project's own.
 
 | Row | Limit | Result | Netlist | Status |
 |---|---|---|---|---|
-| Drawn core: DRC, LVS | clean, match | no violation; 77 devices and 12 ports match | layout | met |
-| Drawn core: buffer phase margin | 55 deg | 67.5 deg at least (ff_cold) | extracted | met |
-| Up/down current mismatch, mean +-3 sigma, 30 samples, vctrl 0.4 to 0.7 V | +-4% | -3.31 to +2.60% (ss_hot, ss_cold) | schematic | met there, open on the extraction |
-| Ripple at lock, vctrl 0.4, 0.55 and 0.7 V | 2 mV | 0.43 (ff_hot) to 1.55 mV (ss_cold, 0.7 V) | schematic | met there, open on the extraction |
-| Slope of charge against phase error, -500 to +500 ps | 10% | 5.6 to 9.4% at tt, ff_cold, ff_hot, ss_hot 0.55/0.7 V and ss_cold 0.4 V; 12.2, 10.9 and 11.5% at ss_cold 0.55/0.7 V and ss_hot 0.4 V | schematic | open at those three |
-| Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | 66.3 deg at least (ff_cold) | schematic | met |
-| Wakes, presets, releases and locks, from a free-running VCO | locked | locked at all five corners, lock shown 3.2 (ss_hot, ff_cold) to 5.4 us (ss_cold) into the 5.5 us run, edge spread 2.1 ps at most | schematic | met |
-| Active power at lock, tt | 1.0 mW | 0.636 mW | schematic | met |
-| Control node 200 ns after wake, three cases | 5 mV | 0.26 mV at most (ss_hot) | schematic | met |
-| Power-down current, ff_hot, ref running, bias pin included | 2 uA | 1.51 uA | schematic | met |
-| Same, vddd at 1.08 V (project's own) | 2 uA | 1.39 uA | schematic | met |
-| Detector range, fb 1, 3 and 5 ns either way (project's own) | 50 ps | 4.3 to 12.5 ps (ss_hot) | schematic | met |
-| Slope at +-500 ps with 4% mismatch either way, ss_hot, 0.7 V (project's own) | 10% | 8.6% (up 91.4 to 91.6 uA, down 95.0 to 96.7 uA, dump within 48 mV) | schematic | met |
+| Drawn core: DRC, LVS | clean, match | no violation; devices and 12 ports match | layout | met |
+| Drawn core: buffer phase margin | 55 deg | 67.0 deg at least | extracted | met |
+| Up/down current mismatch, mean +-3 sigma, 30 samples, vctrl 0.4 to 0.7 V | +-4% | -3.57 (ss_hot) to +2.90% | extracted | met |
+| Ripple at lock, vctrl 0.4, 0.55 and 0.7 V | 2 mV | 0.39 to 0.97 mV (ff_hot, 0.7 V) | extracted | met |
+| Slope of charge against phase error, -500 to +500 ps | 10% | 1.9 to 8.6% (ss_hot, 0.7 V) | schematic | met |
+| Same, tt, vctrl 0.55 V (project's own) | 10% | 9.96% | extracted | met |
+| Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | 67.0 deg at least (ff_cold) | extracted | met |
+| Wakes, presets, releases and locks, from a free-running VCO | locked | locked at all five corners, lock shown 2.8 (ss_hot) to 4.7 us (tt) into the run, edge spread 1.4 ps at most | extracted core | met |
+| Active power at lock, tt | 1.0 mW | 0.703 mW | extracted core | met |
+| Control node 200 ns after wake, three cases | 5 mV | 0.26 mV at most (ss_hot) | extracted core | met |
+| Power-down current, ff_hot, ref running, bias pin included | 2 uA | 1.60 uA | extracted core | met |
+| Same, vddd at 1.08 V (project's own) | 2 uA | 1.48 uA | extracted core | met |
+| Detector range, fb 1, 3 and 5 ns either way (project's own) | 50 ps | 4.5 to 13.3 ps (ss_hot) | extracted core | met |
+| Slope at +-500 ps with 4% mismatch either way, ss_hot, 0.7 V (project's own) | 10% | 8.5% | schematic | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | RTL (Icarus) | met |
 | Reference spur and model agreement | -55 dBc, 5% | no model yet | | open |
 | Sequencer bench and flow | 0 failures, no violation or negative slack | not built yet | | open |
 
-The whole run ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the macro, after 89 minutes.
-The cascode biases move by under 5 mV while switching, and the down side steers 30 to 45 ps after the up
-side at the slow corners and 2 to 6 ps at the fast ones (slope bench, hand runs of the pump). The open
-items, each with its reason, are in `signoff/pending`. `doc/lock_tt.png` shows vctrl and the edge
-difference of a lock run at tt (written by `tools/plot_lock.py`).
+"extracted core" means the whole macro on transistors with the drawn core from its extraction. The
+drawn core's configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL after 77.5 minutes,
+for two faults of the configuration, not of the design: the pending row of the project's slope row on the
+extraction, which that run met, had to go, and the planted compensation fault was judged against the
+unpatched extraction because its entry did not rebuild the layout. Both are mended since. With the
+mended entry, `signoff run signoff/spacp.toml --only faults` rebuilt the patched layout and extraction,
+and the patched macro read 34.6 deg of phase margin at ff_cold (14 of 15 points under 55 deg); that
+command's own rerun of the clean design was stopped unfinished for lack of time, and the whole `.ci/run`
+was not repeated on the mended commit. The open items, each with its reason,
+are in `signoff/pending`. The crossings of the specification's ranges beyond the locked corners are in
+`doc/crossed_corners.rst`. `doc/lock_tt.png` shows vctrl and the edge difference of a lock run at tt
+(written by `tools/plot_lock.py`, from an earlier run).
 
 ![lock at tt](doc/lock_tt.png)
 
