@@ -364,3 +364,15 @@ Slope figure from integration error (attempt 3 on charge_slope)
    on the pump before this one (the identical phase splitters, the diode off levels) had been chasing
    part of a numerical error.
 
+
+Stop conditions that stay armed
+   In ngspice a ``stop when`` condition stays set after it fires, so a run resumed after a stop stopped
+   again at its next time point, and the early data ended there (lock bench and slope bench, hand runs).
+   Both benches now ``delete all`` before they set the next stop and resume. A run cut short this way
+   fails the bench, because its measure windows lie past the end of the data.
+
+Planted fault judged on a stale extraction
+   In the whole run of eb21f76 the compensation fault was patched into the schematic and the layout
+   script, but the macro's configuration simulates the merged extraction, which the fault's entry did
+   not rebuild, so signoff found the extraction no longer matched the patched schematic and the fault
+   gave no figure. The entry now runs ``make layout extracted`` on the patched copy.
