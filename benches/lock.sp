@@ -55,7 +55,7 @@ cready ready 0 5f
 save v(ref) v(fb) v(vctrl) v(ready) v(ibias) i(vdda) i(vddd) i(vbias_pin)
 
 * The run stops once lock_post sees lock held, checked every 0.2 us from 2 us, because the
-* corners lock from 3.2 to 5.4 us and tstop only caps the slowest. Deck .meas lines would not
+* corners lock at different times and tstop only caps the slowest. Deck .meas lines would not
 * run in a stopped analysis, so the measures follow the loop.
 let check = 2u
 stop when time > $&check

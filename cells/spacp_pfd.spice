@@ -75,7 +75,7 @@ XPHr y_r u_r vdda vdda sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0
 XNHr y_r u_r vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * up driver
-* The pump's up input is 6 um of gate plus 4 fF of wire. 2.5u of NMOS
+* The pump's up input is 12 um of gate plus about 12 fF of drawn wire. 2.5u of NMOS
 * shortens the falling edge, which counts in the overlap.
 XPDr up y_r vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XNDr up y_r vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u

@@ -308,10 +308,11 @@ Merged fingers
    with ``m`` and keeps every parasitic capacitor. Merging into ``ng`` with the summed width instead
    under-counted the gate capacitance by 11% and a shared drain node's by 17 to 26% (small case of the
    idle cascode and the PMOS current device), while ``m`` matched the finger-by-finger netlist to every
-   printed digit. With ``m`` each device takes one width and length draw in the mismatch runs, which is
-   slightly pessimistic. The 30-sample mismatch at tt reads -2.68 to +1.64% on the merged netlist and
-   -2.94 to +1.99% finger by finger (sigma 0.72 and 0.82%), and a 1.2 us piece of the lock run at tt took
-   798 s on the merged core against 824 s on the schematic.
+   printed digit. With ``m`` all fingers of a device share one mismatch draw, where the finger-by-finger netlist draws each
+   finger apart. The 30-sample mismatch at tt (``signoff sim`` and hand runs with the same seeds, commit 3b7c144)
+   read -2.68 to +1.64% on the merged netlist and -2.94 to +1.99% finger by finger (sigma 0.72 and 0.82%), a difference that 30 samples can't resolve but that
+   leans the optimistic way, so the merged netlist is not shown to be conservative for mismatch. A 1.2 us
+   piece of the lock run at tt took 798 s on the merged core against 824 s on the schematic.
 
 Benches and simulator
 ---------------------

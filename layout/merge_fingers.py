@@ -115,8 +115,9 @@ def merge(text, source_name="the extraction"):
     if before == 0:
         raise NetlistError("no MOS device in the netlist")
 
-    # One device with m copies of the mean finger simulates exactly as the fingers do. The kit's ng form
-    # with the summed width reads about 10% less gate and up to 25% less drain capacitance.
+    # One device with m copies of the mean finger simulates as the fingers do, but with one mismatch
+    # draw for all of them. The kit's ng form with the summed width reads about 10% less gate and up to
+    # 25% less drain capacitance.
     devices = []
     for key in order:
         group = groups[key]
