@@ -61,8 +61,8 @@ let check = 2u
 stop when time > $&check
 run
 dowhile check < tstop_run
-  wrdata lock.txt v(ref) v(fb) v(vctrl)
-  set held = `python3 $ROOT/benches/lock_post.py --held lock.txt $&supply $&digital`
+  wrdata lock_check.txt v(ref) v(fb) v(vctrl)
+  set held = `python3 $ROOT/benches/lock_post.py --held lock_check.txt $&supply $&digital`
   if $held > 0
     break
   end
@@ -73,6 +73,8 @@ dowhile check < tstop_run
   end
   resume
 end
+* lock.txt, which the post reads, is written only here, after the loop: a run that dies
+* inside the loop leaves no lock.txt for the post to judge
 wrdata lock.txt v(ref) v(fb) v(vctrl)
 
 * power over the last 100 cycles
