@@ -377,3 +377,9 @@ Planted fault judged on a stale extraction
    script, but the macro's configuration simulates the merged extraction, which the fault's entry did
    not rebuild, so signoff found the extraction no longer matched the patched schematic and the fault
    gave no figure. The entry now runs ``make layout extracted`` on the patched copy.
+
+Lock file judged mid-run (found by reading the deck, not seen in a run)
+   The lock deck wrote lock.txt, the file that the post judges, at every check inside its loop. Had
+   ngspice died after a check, the post could have judged that partial record. The checks now write
+   lock_check.txt, and lock.txt is written once, after the loop (commit ec0aba7), so a run that dies
+   inside the loop leaves no lock.txt and the bench fails.

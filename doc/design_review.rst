@@ -157,7 +157,7 @@ plan added the cases R1 to R3, and a review of the landed design the cases RV1 t
        before). The lock runs stop once lock has held for 0.25 us (5.5 us is only the cap), the slope
        bench tightens its tolerance only around the pulses of its near-zero runs, and the drawn core is
        simulated with its fingers merged. A 1 ns TMAX saved only 7% of the lock run and was not taken. The
-       whole run of eb21f76 took 77.5 minutes and 558 CPU minutes.
+       whole run of ec0aba7 took 83.2 minutes and 591 CPU minutes (that of eb21f76 77.5 and 558).
      - ``doc/timing.rst``, from the whole CI run.
    * - RV5
      - A deliberate 1.6% narrowing of the NMOS reference copy kept the worst point of each mismatch sample at

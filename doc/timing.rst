@@ -7,11 +7,12 @@ table of each bench's minutes is written by ``tools/run_times.py`` from the run 
 Whole CI run
 ------------
 
-The whole run of commit eb21f76 (``.ci/run`` in a fresh clone with an empty HOME, nothing else on the
-machine) took 77.5 minutes and 558 CPU minutes. The build, the unit tests and the drawn core's own
-configuration took about 3 minutes. In the macro's configuration the lock runs stopped once lock had held
-(ss_hot and ss_cold after 3.2 us, ff_hot and ff_cold after 3.4 us, tt after 5.0 us), the longest after
-48.5 minutes. Minutes of one core for each bench, from ``tools/run_times.py`` over the run's folders:
+The whole run of commit ec0aba7 (``.ci/run`` in a fresh clone with an empty HOME, nothing else on the
+machine) took 83.2 minutes from start to exit and 591 CPU minutes; the macro's spec check took 79.8 of
+them. The build, the unit tests and the drawn core's own configuration took about 3 minutes. In the
+macro's configuration the lock runs stopped once lock had held (ss_hot and ss_cold after 3.2 us, ff_hot
+and ff_cold after 3.4 us, tt after 5.0 us), the longest after 46.8 minutes. Minutes of one core for each
+bench, from ``tools/run_times.py`` over the run's folders (``build/signoff/spacp/spec``):
 
 .. list-table::
    :header-rows: 1
@@ -22,44 +23,52 @@ configuration took about 3 minutes. In the macro's configuration the lock runs s
      - Longest run, minutes
    * - lock
      - 5
-     - 179.0
-     - 48.5
+     - 171.5
+     - 46.8
    * - slope
      - 15
-     - 133.9
-     - 10.5
+     - 157.3
+     - 13.5
    * - ripple
      - 15
-     - 115.9
-     - 9.7
+     - 109.8
+     - 10.2
    * - wake
      - 5
-     - 73.0
-     - 16.0
+     - 89.6
+     - 19.1
    * - range
      - 5
-     - 16.3
-     - 3.7
-   * - mismatch
-     - 150
-     - 13.2
-     - 0.1
+     - 21.3
+     - 4.6
    * - dump_lead
      - 1
-     - 10.6
-     - 10.6
+     - 11.3
+     - 11.3
+   * - mismatch
+     - 150
+     - 11.0
+     - 0.1
    * - slope_drawn
      - 1
-     - 9.3
-     - 9.3
+     - 10.2
+     - 10.2
    * - pdown
      - 2
-     - 6.2
-     - 3.4
+     - 8.3
+     - 4.4
    * - bufpm
      - 15
      - 0.6
      - 0.1
+   * - seq_reset
+     - 1
+     - 0.0
+     - 0.0
+
+The run of commit eb21f76, on the same design and benches but for the lock deck's check file, took 77.5
+minutes and 558 CPU minutes; the slope and wake benches took 134 and 73 minutes there against 157 and 90
+here, with the same figures: two whole runs of the same design differed by 5.7 minutes on this machine.
 
 The run before, of commit 60894c8, took 89 minutes and 592 CPU minutes with two other workers'
 simulations beside it, its 5.5 us lock runs 53 to 70 minutes each. signoff starts the runs in the order

@@ -61,7 +61,7 @@ zero phase error.
 
 ## Results
 
-The figures below come from the whole CI run of commit eb21f76 (`.ci/run` in a fresh clone, both
+The figures below come from the whole CI run of commit ec0aba7 (`.ci/run` in a fresh clone, both
 configurations), at the corners named: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 105 C, wcs
 passives), ff_cold and ff_hot (1.32 V, -40 and 105 C, bcs passives). The macro's benches simulate the
 drawn pump core from its extraction (Magic, capacitance only, with each device's fingers merged by
@@ -89,16 +89,11 @@ of the slope is also held on the extraction as a row of the project's own.
 | Reference spur and model agreement | -55 dBc, 5% | no model yet | | open |
 | Sequencer bench and flow | 0 failures, no violation or negative slack | not built yet | | open |
 
-"extracted core" means the whole macro on transistors with the drawn core from its extraction. The
-drawn core's configuration ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL after 77.5 minutes,
-for two faults of the configuration, not of the design: the pending row of the project's slope row on the
-extraction, which that run met, had to go, and the planted compensation fault was judged against the
-unpatched extraction because its entry did not rebuild the layout. Both are mended since. With the
-mended entry, `signoff run signoff/spacp.toml --only faults` rebuilt the patched layout and extraction,
-and the patched macro read 34.6 deg of phase margin at ff_cold (14 of 15 points under 55 deg); that
-command's own rerun of the clean design was stopped unfinished for lack of time, and the whole `.ci/run`
-was not repeated on the mended commit. The open items, each with its reason,
-are in `signoff/pending`. The crossings of the specification's ranges beyond the locked corners are in
+"extracted core" means the whole macro on transistors with the drawn core from its extraction. In that
+run the drawn core's configuration ended in SIGNOFF PASS and the macro's in SIGNOFF OPEN, whose only
+failures are the pending rows of the model and the sequencer; the planted faults of both configurations
+were caught, and `.ci/run` exited 0 after 83.2 minutes. The run of eb21f76 gave the same figures. The
+open items, each with its reason, are in `signoff/pending`. The crossings of the specification's ranges beyond the locked corners are in
 `doc/crossed_corners.rst`. `doc/lock_tt.png` shows vctrl and the edge difference of a lock run at tt
 (written by `tools/plot_lock.py`, from an earlier run).
 
