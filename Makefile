@@ -8,7 +8,7 @@ export PDK ?= ihp-sg13g2
 TABLES := $(foreach kind,nmos pmos,$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/gmid_$(kind)_$(corner).csv)) \
 	$(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,tools/tables/delay_inv_$(corner).csv)
 
-.PHONY: all setup tables seq layout extracted layout-plot demo unit signoff test crossed clean
+.PHONY: all setup tables seq layout extracted layout-plot demo unit signoff test crossed slope-drawn noise clean
 
 all: tables seq layout extracted
 
@@ -57,7 +57,7 @@ doc/spacp_cp_layout.png: build/layout/spacp_cp.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 # the main job: the whole macro wakes and locks at tt
-demo: setup seq
+demo: setup seq extracted
 	signoff sim signoff/spacp.toml lock --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/spacp.sim.lock/spec/lock/tt doc/lock_tt.png
 
@@ -77,6 +77,17 @@ crossed: setup all
 	signoff sim benches/crossed.toml slope bufpm --corner $(CROSSED) --at vctrl=0.4,0.7 -j 4 --out build/crossed/pump & \
 	signoff sim benches/crossed.toml range mismatch pdown wake --corner $(CROSSED) -j 4 --out build/crossed/macro; \
 	status=$$?; wait $$! && exit $$status
+
+# the drawn core's slope at every corner and vctrl, outside CI (CI holds it at tt and 0.55 V only)
+JOBS ?= 4
+
+slope-drawn: setup all
+	signoff sim signoff/spacp.toml slope_drawn --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vctrl=0.4,0.55,0.7 \
+		-j $(JOBS) --out build/slope_drawn
+
+# the pump's output noise at every corner, for the datasheet's estimate, outside CI
+noise: setup all
+	signoff sim benches/datasheet.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) --out build/noise
 
 clean:
 	rm -rf build

@@ -190,6 +190,16 @@ Dump error with single-side steering
    0.7 V, with fb leading by 500 ps every cycle. Wider pairs (gm/ID 19 at 105 C) and 30 uA tails bring it
    to 20 to 30 mV.
 
+Dump away from vctrl during acquisition
+   The buffer holds dump at vctrl only while the two idle currents nearly cancel. During acquisition from
+   a bench VCO started 40 MHz fast at ss_cold (lock bench deck by hand, on the drawn core at 67bb4d6),
+   vctrl fell to 0.29 V and the down pulses ran for several nanoseconds each cycle, so the PMOS idle
+   current was left on dump for most of the cycle. The folded branches sink only 30 uA, and dump stood up
+   to 450 mV above vctrl for a few hundred nanoseconds. Dump was back within 7 mV by 0.8 us and the loop
+   locked at 1.9 us. It only costs acquisition time, because at lock both sides steer together and dump
+   carries their difference alone. No fix is made. The dump-lead row covers the case that matters at lock,
+   a steady lead or lag of 500 ps with 4% of mismatch, where dump must stay close enough for the slope.
+
 Buffer leakage in power-down
    Pulling the cascode mirror node to vdda put the whole supply across the off long-channel NMOS cascode and
    sink, with no short device in that path, so the buffer took 0.27 uA at ff_hot. A shared L 0.13 um switch
