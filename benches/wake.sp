@@ -46,6 +46,7 @@ save v(vctrl) v(ready)
 alterparam vstart = 0
 reset
 run
+wrdata wake_from_vss.txt v(vctrl) v(ready)
 meas tran early find v(vctrl) at=210n
 meas tran settled find v(vctrl) at=305n
 let error_mv = abs(early - settled)*1e3
@@ -62,6 +63,7 @@ alterparam tstop = 520n
 reset
 save v(vctrl) v(ready) v(xdut.xcore.iref_n) @n.xdut.xcore.xbias.xcpy.nsg13_lv_pmos[ids]
 run
+wrdata wake_from_vdda.txt v(vctrl) v(ready)
 meas tran early find v(vctrl) at=210n
 meas tran settled find v(vctrl) at=305n
 let error_mv = abs(early - settled)*1e3
