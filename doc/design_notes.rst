@@ -80,6 +80,20 @@ Binary counter too large
    A 6-bit binary step counter came to 42 cells. A 6-bit XNOR shift register with sticky first-match
    decodes does the same in 26.
 
+Equivalence through the release flop's own clock gate
+   The seq_flow bench proves the project's netlist, from which ``cells/spacp_seq.spice`` is written, equal
+   to the flow's synthesis and final netlists. Yosys's ``clk2fflogic`` lets a flop's output follow its clock
+   within the same step, and the release flop's clock gate takes that output, so the first proof stopped at
+   a combinational loop through gated_clock. Each flop now samples on a global step when its own clock has
+   risen since the step before and changes one step later (``flow/ff_unit_delay.v``), which keeps the gated
+   and inverted clocks as they are.
+
+Miter refuted at power-up
+   With every flop free at power-up the two netlists start in unrelated states, and ABC refuted the first
+   miter in frame 0. The miter now compares the outputs only once pd has been high, which is how the chip
+   defines its state. ABC's ``dprove`` then took 30 s, one of its engines ending undecided before another
+   closed, while ``pdr`` closes in 0.1 s. The script accepts nothing but pdr's "Property proved".
+
 Pump and bias
 -------------
 

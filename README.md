@@ -32,6 +32,14 @@ The detector's flip-flops hold a pulse until the reset, so it detects frequency 
 way. The reset overlap is 254 to 494 ps over the corners, long enough for both sides to steer fully near
 zero phase error.
 
+The sequencer (`rtl/spacp_seq.sv`) wakes the macro in the order bias, buffer, preset and
+release, at the 2nd, 6th and 8th rising ref edge after pd falls and on the falling edge of the 48th, and
+then gates its own clock. When pd falls while ref is high, the input gate passes the rest of the high phase
+as an edge, so every step comes one ref edge earlier. `tb/seq_bench.sv` checks the order around the
+real-number model with pd raised at and between the steps. `flow/seq_flow.sh` takes the sequencer through
+the kit's stock OpenROAD flow at its slow and fast corners with a 5% derate, and proves the netlist that the
+transistor benches simulate equal to the flow's synthesis and final netlists.
+
 ```
                vddd            vdda
   ref --> [input gates] ---> +-----------+  up   +------------------------+  vctrl
@@ -105,7 +113,8 @@ open items, each with its reason, are in `signoff/pending`. The crossings of the
 |---|---|
 | cells/ | one SPICE subcircuit a block; spacp_cp, spacp_core and spacp are the levels above |
 | layout/ | the gdstk script that draws spacp_cp from the kit's PCells (`make layout`), and its plot |
-| rtl/, flow/ | the sequencer and its synthesis to kit cells |
+| rtl/, flow/ | the sequencer, its synthesis to kit cells, and its OpenROAD flow with the equivalence proof |
+| tb/ | the sequencer's reset test and self-checking testbench (Icarus) |
 | benches/ | ngspice decks and the measurement scripts of the sign-off benches, and `crossed.toml` for `make crossed` |
 | tools/ | gm/ID and delay tables of the kit devices (generated, with their generator), plots |
 | signoff/ | the two sign-off configurations, the locked limits and the list of open items |
