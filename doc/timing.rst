@@ -75,6 +75,14 @@ simulations beside it, its 5.5 us lock runs 53 to 70 minutes each. signoff start
 of the rows of the locked limits, so the lock runs start first and the other benches share the cores
 that they leave. A 2-core machine can't run the whole sign-off within CI's 120 minutes.
 
+Sequencer flow
+--------------
+
+The seq_flow bench runs the stock OpenROAD flow up to its final report, without the GDS, with two
+threads for detailed routing. At commit 483c800, ``signoff sim signoff/spacp.toml seq_flow`` took 69 s
+of wall time and 1.5 CPU minutes on an otherwise shared machine, and the two equivalence proofs took under
+a second each.
+
 Lock bench
 ----------
 
