@@ -21,6 +21,17 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 PROBES = ("v(vctrl)", "i(vsense)", "v(xcore.xcp.dump)")
+# the VCO's input capacitance on vctrl
+VCO_LOAD = 200e-15
+
+BIAS_INPUT = """* bias input: the chip's 10 uA at 0.5 V, with 1 MOhm and 0.5 pF of output impedance to vss, fed
+* from its own supply so that it stops when the macro opens the pin; vbias_pin reads the current
+* into the macro
+bbias vsupply ibias_source i = 10.5u*tanh(max(v(vsupply) - v(ibias_source), 0)/0.05)
+rbias ibias_source 0 1meg
+cbias ibias_source 0 0.5p
+vbias_pin ibias_source ibias 0
+"""
 
 
 # span about each ref edge where the pump's charge flows, widened by the phase error
@@ -54,17 +65,44 @@ def tolerance_steps(windows, reltol, loose):
     return "\n".join(lines + ["resume"])
 
 
-def deck(vdda, vddd, vctrl, phase, cycles, data, probes=PROBES, reltol=None, tight_cycles=None):
+def circuit(vdda, vddd, phase, detector_enabled=True):
+    """The core with its supplies, bias input, clock drivers, enables, ammeter and VCO load, fb lagging ref by phase (s)."""
+    enable = f"pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {vddd})" if detector_enabled else "0"
+    return f"""vdda vdda 0 {vdda}
+vddd vddd 0 {vddd}
+vdrive vdrive 0 {vddd}
+vsupply vsupply 0 {vdda}
+
+{BIAS_INPUT}
+vrefin refin 0 pulse(0 {vddd} {FIRST_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+xrefdrive ref refin vdrive 0 sg13g2_buf_2
+vfbin fbin 0 pulse(0 {vddd} {FIRST_EDGE + phase} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+xfbdrive fb fbin vdrive 0 sg13g2_buf_2
+
+* enables held as at lock; the detector is released after the first ref edge
+vpfden pfd_en 0 {enable}
+vbiasen bias_en 0 {vddd}
+vkick bias_kick 0 0
+vbufen buf_en 0 {vddd}
+vpreset preset_en 0 0
+
+xcore ref fb pfd_en bias_en bias_kick buf_en preset_en ibias vcp vctrl vdda vddd 0 spacp_core
+vsense vcp vctrl 0
+cvco vctrl 0 {VCO_LOAD * 1e15:g}f
+"""
+
+
+def deck(vdda, vddd, vctrl, phase, cycles, data, probes=PROBES, reltol=None, tight_cycles=None, max_step=None):
     """A transient of the core with fb lagging ref by phase (s), ending after the given cycles.
 
     reltol, where given, overrides the configuration's for this run only. With tight_cycles as well,
     the run keeps the configuration's reltol except about the pump pulses of the last tight_cycles
-    cycles, which run at reltol.
+    cycles, which run at reltol. max_step, where given, lifts the 50 ps cap on the time step.
     """
     saved = " ".join(probes)
     tolerance = "" if reltol is None or tight_cycles else f"\n.options reltol={reltol:g}"
     stop = FIRST_EDGE + (cycles + 1.5) * PERIOD
-    run, max_step = "run", ""
+    run, max_step = "run", "" if max_step is None else f" 0 {max_step:g}"
     if tight_cycles:
         if reltol is None or not 0 < tight_cycles <= cycles:
             raise MeasureError(f"{tight_cycles} tight cycles need a reltol and at most {cycles} cycles")
@@ -80,35 +118,7 @@ def deck(vdda, vddd, vctrl, phase, cycles, data, probes=PROBES, reltol=None, tig
 .include "{netlist}"
 .include "{ROOT}/cells/spacp_core.spice"{tolerance}
 
-vdda vdda 0 {vdda}
-vddd vddd 0 {vddd}
-vdrive vdrive 0 {vddd}
-vsupply vsupply 0 {vdda}
-
-* bias input: the chip's 10 uA at 0.5 V, with 1 MOhm and 0.5 pF of output impedance to vss, fed
-* from its own supply so that it stops when the macro opens the pin; vbias_pin reads the current
-* into the macro
-bbias vsupply ibias_source i = 10.5u*tanh(max(v(vsupply) - v(ibias_source), 0)/0.05)
-rbias ibias_source 0 1meg
-cbias ibias_source 0 0.5p
-vbias_pin ibias_source ibias 0
-
-vrefin refin 0 pulse(0 {vddd} {FIRST_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
-xrefdrive ref refin vdrive 0 sg13g2_buf_2
-vfbin fbin 0 pulse(0 {vddd} {FIRST_EDGE + phase} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
-xfbdrive fb fbin vdrive 0 sg13g2_buf_2
-
-* enables held as at lock; the detector is released after the first ref edge
-vpfden pfd_en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {vddd})
-vbiasen bias_en 0 {vddd}
-vkick bias_kick 0 0
-vbufen buf_en 0 {vddd}
-vpreset preset_en 0 0
-
-xcore ref fb pfd_en bias_en bias_kick buf_en preset_en ibias vcp vctrl vdda vddd 0 spacp_core
-vsense vcp vctrl 0
-cvco vctrl 0 200f
-
+{circuit(vdda, vddd, phase)}
 .ic v(vctrl)={vctrl} v(xcore.vc1)={vctrl}
 .tran 50p {stop}{max_step}
 .control
@@ -135,12 +145,13 @@ def simulate(folder, name, text):
     return log
 
 
-def core_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes=PROBES, reltol=None, tight_cycles=None):
+def core_run(folder, name, vdda, vddd, vctrl, phase, cycles, probes=PROBES, reltol=None, tight_cycles=None,
+             max_step=None):
     """Time and a dict of the probed signals of one run of the core."""
     data = f"{name}.txt"
     # an old file of the same name must not stand in for a run that wrote nothing
     (Path(folder) / data).unlink(missing_ok=True)
-    simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data, probes, reltol, tight_cycles))
+    simulate(folder, name, deck(vdda, vddd, vctrl, phase, cycles, data, probes, reltol, tight_cycles, max_step))
     time, signals = read_wrdata(Path(folder) / data, len(probes))
     return time, dict(zip(probes, signals))
 

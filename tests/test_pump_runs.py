@@ -85,3 +85,11 @@ def test_only_runs_with_tight_spans_lift_the_step_cap(monkeypatch, tmp_path):
     plain = [line for line in deck(1.2, 1.2, 0.55, 0.0, 6, "out.txt").splitlines() if line.startswith(".tran")]
     assert tight == [f".tran 50p {FIRST_EDGE + 15.5 * PERIOD:g} 0 2e-10"]
     assert plain == [f".tran 50p {FIRST_EDGE + 7.5 * PERIOD:g}"]
+
+
+def test_a_step_cap_of_its_own_replaces_the_50_ps_cap(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    lines = [line for line in deck(1.2, 1.2, 0.55, 0.0, 5, "out.txt", max_step=200e-12).splitlines()
+             if line.startswith(".tran")]
+    assert lines == [f".tran 50p {FIRST_EDGE + 6.5 * PERIOD:g} 0 2e-10"]
