@@ -127,6 +127,35 @@ def detrended_peak_to_peak(time, value, start):
     return rest.max() - rest.min(), slope
 
 
+def fundamental(time, value, frequency, start):
+    """Amplitude and phase of the component of value at frequency, over the whole periods from start.
+
+    An offset and a straight line are fitted together with the cosine and sine, so that a drift does not leak
+    into the amplitude. The samples may be spaced unevenly. The phase is that of a cosine starting at start.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or len(time) < 2 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform is empty, misshapen or holds a value that is not a number")
+    if frequency <= 0 or start < time[0]:
+        raise MeasureError(f"no window at {frequency:g} Hz from {start:g} s")
+    periods = int(np.floor((time[-1] - start) * frequency + 1e-6))
+    if periods < 1:
+        raise MeasureError(f"the waveform holds no whole period after {start:g} s")
+    stop = start + periods / frequency
+    inside = (time > start) & (time < stop)
+    if inside.sum() < 8 * periods:
+        raise MeasureError(f"{inside.sum()} samples are too few for {periods} periods")
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, value)
+    x = t - start
+    angle = 2 * math.pi * frequency * x
+    basis = np.array([np.ones_like(x), x, np.cos(angle), np.sin(angle)])
+    gram = np.array([[np.trapezoid(a * b, t) for b in basis] for a in basis])
+    projections = np.array([np.trapezoid(a * v, t) for a in basis])
+    _, _, cosine, sine = np.linalg.solve(gram, projections)
+    return math.hypot(cosine, sine), math.atan2(-sine, cosine)
+
+
 def charge(time, current, start, stop):
     """Charge of current between start and stop, with the ends interpolated."""
     if start < time[0] or stop > time[-1] or stop <= start:

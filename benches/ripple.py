@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, detrended_peak_to_peak  # noqa: E402
-from pump_runs import FIRST_EDGE, PERIOD, cycle_charges  # noqa: E402
+from measure import MeasureError, detrended_peak_to_peak, fundamental  # noqa: E402
+from pump_runs import FIRST_EDGE, FREF, PERIOD, cycle_charges  # noqa: E402
 
 ICP = 100e-6
 SEARCH_CYCLES = 16
@@ -54,6 +54,14 @@ def search_charge(folder, vdda, vddd, vctrl):
     return net_charge
 
 
+def window_figures(time, volts, cycles=FINAL_CYCLES, window=WINDOW_CYCLES):
+    """Peak to peak, drift and fundamental amplitude of vctrl from the middle of the last window cycles to the run's end."""
+    start = FIRST_EDGE + (cycles + 0.5 - window) * PERIOD
+    ripple, drift = detrended_peak_to_peak(time, volts, start)
+    amplitude, _ = fundamental(time, volts, FREF, start)
+    return ripple, drift, amplitude
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -62,14 +70,14 @@ def main():
         vctrl = float(os.environ["SIGNOFF_VCTRL"])
         phase, residual = null_phase(search_charge(folder, vdda, vddd, vctrl))
         charges, time, volts, dump = cycle_charges(folder, "final", vdda, vddd, vctrl, phase, FINAL_CYCLES)
-        start = FIRST_EDGE + (FINAL_CYCLES + 0.5 - WINDOW_CYCLES) * PERIOD
-        ripple, drift = detrended_peak_to_peak(time, volts, start)
+        ripple, drift, amplitude = window_figures(time, volts)
     except (KeyError, ValueError, MeasureError) as error:
         sys.exit(f"ripple: {error}")
     print(f"null_phase_ps = {phase * 1e12:.4g}")
     print(f"search_residual_fc = {residual * 1e15:.4g}")
     print(f"final_charge_fc = {charges[-WINDOW_CYCLES:].mean() * 1e15:.4g}")
     print(f"drift_mv_per_us = {drift * 1e-3:.4g}")
+    print(f"fundamental_uv = {amplitude * 1e6:.4g}")
     print(f"ripple_mv = {ripple * 1e3:.4g}")
 
 

@@ -10,8 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (MeasureError, charge, crossings, detrended_peak_to_peak, edge_differences, lock_held,  # noqa: E402
-                     lock_time, lock_figures, read_wrdata, slope_error_pct, spur_dbc)
+from measure import (MeasureError, charge, crossings, detrended_peak_to_peak, edge_differences, fundamental,  # noqa: E402
+                     lock_held, lock_time, lock_figures, read_wrdata, slope_error_pct, spur_dbc)
 
 PERIOD = 6.4e-9
 
@@ -107,6 +107,45 @@ def test_detrended_ripple_of_a_sine_on_a_ramp():
     ripple, slope = detrended_peak_to_peak(time, value, 200e-9 - 20 * PERIOD)
     assert ripple == pytest.approx(2e-3, rel=0.02)
     assert slope == pytest.approx(2e3, rel=0.01)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, -2.5])
+def test_fundamental_of_a_sine_with_known_amplitude_and_phase(phase):
+    time = np.linspace(0, 21 * PERIOD, 21 * 200 + 1)
+    value = 0.55 + 500e-6 * np.cos(2 * math.pi * time / PERIOD + phase)
+    amplitude, found = fundamental(time, value, 1 / PERIOD, 0.0)
+    assert amplitude == pytest.approx(500e-6, rel=1e-3)
+    assert math.remainder(found - phase, 2 * math.pi) == pytest.approx(0, abs=2e-3)
+
+
+def test_fundamental_ignores_an_offset_a_drift_and_a_harmonic_on_uneven_samples():
+    rng = np.random.default_rng(3)
+    time = np.sort(np.concatenate(([0, 21 * PERIOD], rng.uniform(0, 21 * PERIOD, 6000))))
+    value = 0.4 + 3e3 * time + 200e-6 * np.sin(2 * math.pi * time / PERIOD) + 1e-3 * np.cos(4 * math.pi * time / PERIOD)
+    amplitude, found = fundamental(time, value, 1 / PERIOD, 0.0)
+    assert amplitude == pytest.approx(200e-6, rel=5e-3)
+    assert found == pytest.approx(-math.pi / 2, abs=5e-3)
+
+
+def test_fundamental_of_short_pulses_is_twice_their_area_over_the_period():
+    # 2 mV for 100 ps each cycle: 2 * 2e-13 V s / 6.4 ns, times sinc of the width, 62.4 uV
+    time = np.arange(0, 20 * PERIOD, 1e-12)
+    value = np.where(np.mod(time, PERIOD) < 100e-12, 2e-3, 0.0)
+    amplitude, _ = fundamental(time, value, 1 / PERIOD, 0.0)
+    width = math.pi * 100e-12 / PERIOD
+    assert amplitude == pytest.approx(2 * 2e-3 * 100e-12 / PERIOD * math.sin(width) / width, rel=5e-3)
+
+
+def test_fundamental_needs_a_whole_period_and_sound_samples():
+    time = np.linspace(0, 21 * PERIOD, 4201)
+    with pytest.raises(MeasureError):
+        fundamental(time, np.zeros_like(time), 1 / PERIOD, 20.5 * PERIOD)
+    with pytest.raises(MeasureError):
+        fundamental(time, np.full_like(time, np.nan), 1 / PERIOD, 0.0)
+    with pytest.raises(MeasureError):
+        fundamental(time, np.zeros(10), 1 / PERIOD, 0.0)
+    with pytest.raises(MeasureError):
+        fundamental(np.array([]), np.array([]), 1 / PERIOD, 0.0)
 
 
 def test_charge_of_a_pulse():

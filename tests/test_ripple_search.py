@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,3 +55,22 @@ def test_a_search_left_far_from_the_null_fails():
         return 100e-6 * (phase - 50e-12) if phase > 50e-12 else 100e-6 * (phase - 50e-12) * 0.01 - 2e-15
     with pytest.raises(MeasureError):
         ripple.null_phase(dead)
+
+
+def test_the_fundamental_is_read_over_the_ripple_window():
+    # a large disturbance early in the run lies outside the window, and 300 uV at fref on a slow drift inside it
+    cycles = 30
+    time = np.linspace(0, ripple.FIRST_EDGE + (cycles + 1.5) * ripple.PERIOD, 40001)
+    volts = 0.55 + 1e3 * time + 300e-6 * np.sin(2 * np.pi * ripple.FREF * time + 1.0)
+    volts[time < ripple.FIRST_EDGE + 5 * ripple.PERIOD] += 0.01
+    peak_to_peak, drift, amplitude = ripple.window_figures(time, volts, cycles)
+    assert amplitude == pytest.approx(300e-6, rel=2e-3)
+    # the straight line fitted for the peak to peak takes a little of the sine with it
+    assert peak_to_peak == pytest.approx(600e-6, rel=0.05)
+    assert drift == pytest.approx(1e3, rel=0.25)
+
+
+def test_a_run_shorter_than_its_window_fails():
+    time = np.linspace(0, 10 * ripple.PERIOD, 2001)
+    with pytest.raises(MeasureError):
+        ripple.window_figures(time, 0.55 + 0 * time, cycles=100)
