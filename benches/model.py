@@ -495,6 +495,8 @@ def main():
             print(f"model_charge_{sign}{abs(check) * 1e12:.0f}ps_fc_{label(vctrl)} = {model_q * 1e15:.5g}")
     print(f"fit_residual_fc = {fit_residual * 1e15:.3g}")
     print(f"charge_error_pct = {error:.4g}")
+    used = os.times()
+    print(f"cpu_minutes = {(used.user + used.system + used.children_user + used.children_system) / 60:.3g}")
     print(f"worst_vctrl = {worst[0]:g}")
     print(f"spur_dbc = {worst[1]:.4g}")
 
