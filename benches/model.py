@@ -28,6 +28,7 @@ MAX_STEP = 200e-12
 # the sources' 50 ps ramps cross mid-supply 25 ps after they start
 SOURCE_DELAY = 25e-12
 
+# The model's runs at the fit and check phases last as long as the core runs, because vctrl drifts alike in both.
 MODEL_CYCLES = 8
 FINAL_CYCLES = 100
 # the model's null search ends well inside the transistors' 0.5 fC, because its charge has no numerical noise
@@ -461,10 +462,10 @@ def main():
         results, fit_residual = {}, 0.0
         for vctrl in VCTRL_POINTS:
             phase, ripple, amplitude = model_ripple(program, parameter_file, vctrl, folder)
-            predicted = [model_run(program, parameter_file, vctrl, check, MODEL_CYCLES)[-AVERAGED:].mean()
+            predicted = [model_run(program, parameter_file, vctrl, check, CYCLES)[-AVERAGED:].mean()
                          for check in CHECK_PHASES]
             measured = [checks[vctrl][check]["charge"] for check in CHECK_PHASES]
-            refitted = [model_run(program, parameter_file, vctrl, fitted, MODEL_CYCLES)[-AVERAGED:].mean()
+            refitted = [model_run(program, parameter_file, vctrl, fitted, CYCLES)[-AVERAGED:].mean()
                         - fits[vctrl][fitted]["charge"] for fitted in FIT_PHASES]
             results[vctrl] = phase, ripple, amplitude, predicted, measured
             fit_residual = max(fit_residual, max(abs(q) for q in refitted))
