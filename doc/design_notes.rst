@@ -314,6 +314,32 @@ Merged fingers
    leans the optimistic way, so the merged netlist is not shown to be conservative for mismatch. A 1.2 us
    piece of the lock run at tt took 798 s on the merged core against 824 s on the schematic.
 
+Model
+-----
+
+Charge near zero phase error
+   The model was first fitted at 0 and +-300 ps only, which makes its charge a straight line between them.
+   At tt it then read -11.85 fC at -100 ps and 0.4 V where the transistors read -12.40 fC, 4.5% off (hand run
+   of that first version of the model bench). The charge grows faster than Icp within about 50 ps of zero,
+   for the same reason as the drawn slope near zero. The bench now fits at +-50 ps as well, and the worst
+   difference at +-100 ps is 0.7% at tt and 3.3% at ss_hot (``signoff sim`` of the model bench at every
+   corner, commit c5ebf7e).
+
+Lagging pulse width
+   The reset comes later when both edges arrive together. At tt both pulses were 332.5 ps wide at 0 ps,
+   while the lagging pulse was 317 to 319 ps from 50 ps of phase error on, so one fixed reset delay made
+   every lagging pulse 15 ps too long away from zero. The model's reset delays are now a table against the
+   separation of the two rises, fitted at the five fit phases.
+
+Sink mirror fault held by its headroom
+   The planted sink mirror fault draws the NMOS reference with two fingers instead of eight, which on paper
+   makes the down current four times the up current. The sink's cascode and current device run out of
+   headroom first, and DC runs of the faulted extraction read 2.5 to 2.9 times (ss_hot to ff_cold). On the
+   model that gave -55.8 dBc at tt and -63.4 dBc at ss_cold, both inside the limit, while the model missed
+   the transistors at +-100 ps by 4.0% at tt and 13.0% at ss_cold, because the faulted core's charge per
+   cycle was still moving by 1 to 3 fC a cycle where the model had settled (model bench in a patched copy,
+   hand runs). The fault's entry therefore expects model_agreement to fail.
+
 Benches and simulator
 ---------------------
 
@@ -383,3 +409,10 @@ Lock file judged mid-run (found by reading the deck, not seen in a run)
    ngspice died after a check, the post could have judged that partial record. The checks now write
    lock_check.txt, and lock.txt is written once, after the loop (commit ec0aba7), so a run that dies
    inside the loop leaves no lock.txt and the bench fails.
+
+Parameter names in Icarus
+   Icarus 13 reads ``"\r"`` in a string literal as a plain r, and evaluates a string case expression as an
+   empty vector, so that every name matches the first case item. The model's first parameter reader cut
+   ``t_reset_up`` at its r and then took every name for ``vdda``. It failed, as a garbled file must, but on
+   a sound one too. Names are now compared one by one with ``==`` and blanks are tested by their character
+   codes.

@@ -140,6 +140,21 @@ with the 1e-6 runs exactly at tt 0.55 V, ss_cold 0.55 V and ss_hot 0.7 V, and wi
 ff_cold and ff_hot 0.55 V, and the charges within 0.006 fC. Each near-zero run takes 56 to 84 s instead
 of 92 to 144 s, and a point about 9 minutes.
 
+Model bench
+-----------
+
+The model bench spends almost all of its time in 21 core runs, seven phase errors at each of the three
+vctrl points, on the merged extraction. Each runs 5 cycles and averages the last 3, with the time step
+capped at 200 ps instead of the deck's 50 ps. The DC and AC block runs take a few seconds and the model
+runs in Icarus about 15 s in all. The bench prints its own CPU minutes (``cpu_minutes``, ngspice and
+Icarus included, signoff's own work not).
+
+These settings were checked at tt against the same bench with runs of 8 cycles, the last 4 averaged, and
+the 50 ps cap (a hand run of the bench's functions at commit c5ebf7e). The spur moved from -89.83 to
+-90.09 dBc, the agreement from 0.74 to 0.76%, and every checked charge by 0.04 fC at most, for 7.8 CPU
+minutes instead of 4.0. An earlier run of the bench with the 50 ps cap alone read -90.04 dBc and 0.64%,
+in 5.2 CPU minutes by ``/usr/bin/time``.
+
 Extracted core
 --------------
 

@@ -106,11 +106,12 @@ open items, each with its reason, are in `signoff/pending`. The crossings of the
 | cells/ | one SPICE subcircuit a block; spacp_cp, spacp_core and spacp are the levels above |
 | layout/ | the gdstk script that draws spacp_cp from the kit's PCells (`make layout`), and its plot |
 | rtl/, flow/ | the sequencer and its synthesis to kit cells |
+| model/ | the real-number SystemVerilog model of detector, pump and filter (`doc/model.rst`) |
 | benches/ | ngspice decks and the measurement scripts of the sign-off benches, and `crossed.toml` for `make crossed` |
 | tools/ | gm/ID and delay tables of the kit devices (generated, with their generator), plots |
 | signoff/ | the two sign-off configurations, the locked limits and the list of open items |
 | tests/ | unit tests of the measurement and layout code, and the planted faults |
-| doc/ | design review table, design notes, budgets, crossed corners and run times |
+| doc/ | design review table, design notes, the model, budgets, crossed corners and run times |
 
 The drawn core is shown in `doc/spacp_cp_layout.png` (written by `make layout-plot`).
 
