@@ -183,3 +183,93 @@ schematic blocks at the corner, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLI
 
 The bench also prints the fitted values, each vctrl point's null, ripple, fundamental and spur, the checked
 charges of both, ``fit_residual_fc`` (the model against its own fit runs) and its own CPU minutes.
+
+Results
+-------
+
+``signoff sim signoff/spacp.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` at commit c652774
+gave the figures below. The model's ripple is read at its own null, which lies 0 to 27 ps from zero phase
+error, close to the ripple bench's null on the transistors (16 to 18 ps at tt, 25 to 28 ps at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spur, worst vctrl
+     - Fundamental at 0.4, 0.55, 0.7 V
+     - Ripple peak to peak
+     - Agreement at +-100 ps
+   * - tt
+     - -89.8 dBc (0.55 V)
+     - 17.6, 20.2, 16.2 uV
+     - 172 to 204 uV
+     - 0.74%
+   * - ss_cold
+     - -78.0 dBc (0.4 V)
+     - 78.7, 76.6, 69.7 uV
+     - 484 to 549 uV
+     - 2.10%
+   * - ss_hot
+     - -87.1 dBc (0.7 V)
+     - 17.5, 25.5, 27.7 uV
+     - 146 to 240 uV
+     - 3.29%
+   * - ff_cold
+     - -91.8 dBc (0.55 V)
+     - 14.2, 16.1, 15.4 uV
+     - 215 to 226 uV
+     - 1.45%
+   * - ff_hot
+     - -87.6 dBc (0.4 V)
+     - 26.2, 19.4, 22.5 uV
+     - 282 to 330 uV
+     - 2.73%
+
+Against the transistors
+-----------------------
+
+The ripple bench prints the fundamental of its own 100-cycle transistor run at the null (``fundamental_uv``),
+over the same window. ``signoff sim signoff/spacp.toml ripple --corner tt`` and ``--corner ss_cold`` at
+commit c5ebf7e, whose ripple bench is the one of this commit, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vctrl
+     - Transistors' fundamental
+     - Model's fundamental
+     - Spur, transistors and model
+   * - tt, 0.4 V
+     - 24.2 uV
+     - 17.6 uV
+     - -88.3 and -91.0 dBc
+   * - tt, 0.55 V
+     - 27.3 uV
+     - 20.2 uV
+     - -87.2 and -89.8 dBc
+   * - tt, 0.7 V
+     - 29.5 uV
+     - 16.2 uV
+     - -86.5 and -91.7 dBc
+   * - ss_cold, 0.4 V
+     - 28.1 uV
+     - 78.7 uV
+     - -87.0 and -78.0 dBc
+   * - ss_cold, 0.55 V
+     - 17.8 uV
+     - 76.6 uV
+     - -90.9 and -78.2 dBc
+   * - ss_cold, 0.7 V
+     - 13.5 uV
+     - 69.7 uV
+     - -93.3 and -79.0 dBc
+
+The model is 3 to 5 dB low at tt and 9 to 14 dB high at ss_cold. At the null the fundamental is what is
+left when the up and down pulses, each worth about 1.1 mV of fundamental on their own, nearly cancel, so
+the model's error shows in full there. In the fit runs at 0 and +-50 ps, the fundamental of the model's
+current differs from that of the transistors' current by the equivalent of 30 to 70 uV on vctrl (a hand
+analysis of the runs' ammeter currents at tt and ss_cold), and that is the size of error to expect at the
+null. Against the specification's -55 dBc (1.1 mV) and the stretch row's -65 dBc (350 uV) it is
+small, so both rows are judged with margin. The transistors' peak to peak at the null (0.62 to 0.69 mV at
+tt, 0.85 to 0.93 mV at ss_cold) is three to four times the model's, because the cascode gates' coupling
+spikes are lumped into one charge at each turn-off.

@@ -155,6 +155,35 @@ the 50 ps cap (a hand run of the bench's functions at commit c5ebf7e). The spur 
 minutes instead of 4.0. An earlier run of the bench with the 50 ps cap alone read -90.04 dBc and 0.64%,
 in 5.2 CPU minutes by ``/usr/bin/time``.
 
+Two runs at every corner with ``-j 2``, beside the other workers' simulations, gave these CPU minutes. The
+same runs differ by up to a quarter from one to the other with the load on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit c5ebf7e
+     - Commit c652774
+   * - tt
+     - 3.96
+     - 5.01
+   * - ss_cold
+     - 3.94
+     - 5.03
+   * - ss_hot
+     - 4.28
+     - 3.56
+   * - ff_cold
+     - 4.72
+     - 4.47
+   * - ff_hot
+     - 4.12
+     - 4.67
+
+The bench runs at five corners, and again at five under the planted sink mirror fault, after that fault's
+``make layout extracted`` of about a minute, so it adds about 45 CPU minutes to a whole run, 6 minutes on
+8 cores.
+
 Extracted core
 --------------
 
