@@ -334,12 +334,12 @@ Lagging pulse width
 Sink mirror fault held by its headroom
    The planted sink mirror fault draws the NMOS reference with two fingers instead of eight, which on paper
    makes the down current four times the up current. The sink's cascode and current device run out of
-   headroom first, and DC runs of the faulted extraction read 2.5 to 2.9 times (ss_hot to ff_cold). On the
-   model that gave -55.8 dBc at tt and -63.4 dBc at ss_cold, both inside the limit, while the model missed
-   the transistors at +-100 ps by 3.5% at tt and 13.0% at ss_cold, because the faulted core's charge per
-   cycle was still moving by 1 to 3 fC a cycle where the model had settled (``signoff sim`` of the model
-   bench in a patched copy of commit c652774, tt and ss_cold). The fault's entry therefore expects
-   model_agreement to fail.
+   headroom first, and the model bench's DC runs of the faulted extraction read 2.5 to 2.9 times (ss_hot to
+   ff_cold, hand runs). On the model that gave -55.8 dBc at tt and -63.4 dBc at ss_cold, both inside the
+   limit, while the model missed the transistors at +-100 ps by 3.5% at tt and 13.0% at ss_cold, because the
+   faulted core's charge per cycle was still moving by 1 to 4 fC a cycle where the model had settled
+   (``signoff sim`` of the model bench in a patched copy of commit c652774, tt and ss_cold). The fault's
+   entry therefore expects model_agreement to fail.
 
 Benches and simulator
 ---------------------
