@@ -238,3 +238,20 @@ def test_a_ripple_still_moving_fails(amplitudes):
     time, volts, start = window(*amplitudes)
     with pytest.raises(MeasureError):
         model.check_settled(time, volts, start)
+
+
+def test_a_written_parameter_file_runs_in_the_model(tmp_path):
+    # an ideal 100 uA pump, 100 ps ahead: 10 fC a cycle once the model has read the file that the bench writes
+    parameters = {"vdda": 1.2, "R": 8e3, "C1": 80e-12, "C2": 5e-12, "Cvco": 200e-15,
+                  "reset_separations": [-300e-12, 0.0, 300e-12], "t_reset_up": [330e-12] * 3,
+                  "t_reset_dn": [330e-12] * 3, "vctrl_points": model.VCTRL_POINTS,
+                  "Icp_up": np.full(3, 100e-6), "Icp_dn": np.full(3, 100e-6),
+                  "up_widths": [330e-12, 630e-12], "dn_widths": [330e-12, 630e-12],
+                  "q_up": [0.0] * 6, "q_dn": [0.0] * 6}
+    path = tmp_path / "spacp_model.params"
+    model.write_parameters(path, parameters, "tt")
+    charges = model.model_run(model.compile_model(tmp_path), path, 0.55, 100e-12, 4)
+    assert charges == pytest.approx([10e-15] * 4, rel=1e-6)
+    doubled = dict(parameters, Icp_up=np.full(3, 200e-6))
+    model.write_parameters(path, doubled, "tt")
+    assert model.model_run(tmp_path / "model.vvp", path, 0.55, 100e-12, 4)[-1] > 40e-15
