@@ -115,11 +115,12 @@ open items, each with its reason, are in `signoff/pending`. The crossings of the
 | layout/ | the gdstk script that draws spacp_cp from the kit's PCells (`make layout`), and its plot |
 | rtl/, flow/ | the sequencer, its synthesis to kit cells, and its OpenROAD flow with the equivalence proof |
 | tb/ | the sequencer's reset test and self-checking testbench (Icarus) |
+| model/ | the real-number SystemVerilog model of detector, pump and filter (`doc/model.rst`) |
 | benches/ | ngspice decks and the measurement scripts of the sign-off benches, and `crossed.toml` for `make crossed` |
 | tools/ | gm/ID and delay tables of the kit devices (generated, with their generator), plots |
 | signoff/ | the two sign-off configurations, the locked limits and the list of open items |
 | tests/ | unit tests of the measurement and layout code, and the planted faults |
-| doc/ | design review table, design notes, budgets, crossed corners and run times |
+| doc/ | design review table, design notes, the model, budgets, crossed corners and run times |
 
 The drawn core is shown in `doc/spacp_cp_layout.png` (written by `make layout-plot`).
 
