@@ -10,8 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
-from datasheet_plots import (FIRST_EDGE, PERIOD, charge_curve, figures, mismatch_samples, plot_ripple,  # noqa: E402
-                             worst_ripple)
+from datasheet_plots import FIRST_EDGE, PERIOD, charge_curve, mismatch_samples, plot_ripple, worst_ripple  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from test_measure import write_columns  # noqa: E402
 
@@ -20,24 +19,6 @@ def write_log(folder, text, name="command.log"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
     return folder
-
-
-# figure lines
-
-def test_figures_reads_name_value_lines_and_skips_others(tmp_path):
-    write_log(tmp_path, "ngspice says hello\nripple_mv = 0.97\nnull_phase_ps = -12.5e0\n")
-    assert figures(tmp_path / "command.log") == {"ripple_mv": 0.97, "null_phase_ps": -12.5}
-
-
-def test_figures_fails_on_a_missing_log(tmp_path):
-    with pytest.raises(MeasureError):
-        figures(tmp_path / "command.log")
-
-
-def test_figures_fails_on_a_garbled_number(tmp_path):
-    write_log(tmp_path, "ripple_mv = 1.2.3\n")
-    with pytest.raises(MeasureError):
-        figures(tmp_path / "command.log")
 
 
 # charge against phase

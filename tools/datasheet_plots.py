@@ -15,40 +15,15 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import MeasureError, read_wrdata  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet import figures, value  # noqa: E402
+
 ICP = 100e-6
 PERIOD = 1 / 156.25e6
 FIRST_EDGE = 2e-9
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 MISMATCH_LIMIT = 4
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 PHASE_FIGURE = re.compile(r"^charge_([mp])(\d+)ps_fc$")
-
-
-def figures(log):
-    """The name = value lines of a run's log, as floats."""
-    log = Path(log)
-    if not log.is_file():
-        raise MeasureError(f"{log} is missing")
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{log}: {line.strip()} is not a number") from None
-    return found
-
-
-def figure_of(folder, name):
-    """One figure of a run folder, from whichever log the bench wrote."""
-    for log in ("command.log", "run.log"):
-        if (Path(folder) / log).is_file():
-            values = figures(Path(folder) / log)
-            if name not in values:
-                raise MeasureError(f"{folder}/{log} prints no {name}")
-            return values[name]
-    raise MeasureError(f"{folder} holds no log")
 
 
 def run_folder(spec, bench, corner, vctrl=None):
@@ -62,11 +37,11 @@ def run_folder(spec, bench, corner, vctrl=None):
 def charge_curve(folder):
     """Phase errors (s) and charges per cycle (C) that a slope run printed, in phase order."""
     points = []
-    for name, value in figures(Path(folder) / "command.log").items():
+    for name, values in figures(folder).items():
         match = PHASE_FIGURE.match(name)
         if match:
             phase = int(match.group(2)) * (-1 if match.group(1) == "m" else 1)
-            points.append((phase * 1e-12, value * 1e-15))
+            points.append((phase * 1e-12, values[-1] * 1e-15))
     if len(points) < 3:
         raise MeasureError(f"{folder} printed {len(points)} charges, too few for a curve")
     points.sort()
@@ -97,7 +72,7 @@ def worst_ripple(spec):
     runs = sorted((Path(spec) / "ripple").glob("*_vctrl_*"))
     if not runs:
         raise MeasureError(f"{spec}/ripple holds no run")
-    ripples = [(figure_of(folder, "ripple_mv"), folder) for folder in runs]
+    ripples = [(value(folder, "ripple_mv"), folder) for folder in runs]
     worst = max(ripples, key=lambda item: item[0])
     return worst[1], worst[0]
 
@@ -132,7 +107,7 @@ def mismatch_samples(spec):
     found = {}
     for folder in sorted((Path(spec) / "mismatch").glob("*_sample_*")):
         corner = folder.name.rsplit("_sample_", 1)[0]
-        found.setdefault(corner, []).append(figure_of(folder, "mismatch_pct"))
+        found.setdefault(corner, []).append(value(folder, "mismatch_pct"))
     if not found:
         raise MeasureError(f"{spec}/mismatch holds no sample")
     return found
