@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working from the requirements
 and the plan alone. Each row below is a failing case they showed, what the design does about it, and the
 sign-off run or test that covers it. Benches are named as in ``signoff/spacp.toml``. A later review of the
-plan added the cases R1 to R3, and a review of the landed design the cases RV1 to RV11.
+plan added the cases R1 to R3, a review of the landed design the cases RV1 to RV11, and a review of the
+drawn core the cases RV12 to RV15.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +176,8 @@ plan added the cases R1 to R3, and a review of the landed design the cases RV1 t
      - The overlap is now 254 ps (ff_hot) to 494 ps (ss_cold). At 4% mismatch the overlap charge is 1.0
        to 2.0 fC, 0.2 to 0.38 mV on C2, and the pump's noise reaches vctrl for 4.0 to 7.7% of each cycle.
        Both are budget lines of their own.
-     - ``doc/budgets.rst``. The noise estimate from .noise belongs with the datasheet and is not made yet.
+     - ``doc/budgets.rst``, and the noise estimate in ``doc/datasheet.rst`` from ``make noise`` (the
+       ``noise`` bench of ``benches/datasheet.toml``, .noise on the extracted core with both sides on).
    * - RV7
      - The switch of the NMOS reference copy had its source at iref_n and little gate drive at ss_cold.
      - minor
@@ -218,3 +220,34 @@ plan added the cases R1 to R3, and a review of the landed design the cases RV1 t
        splitters are twice as wide, and the row charge_slope_drawn reads 9.96% at tt and vctrl 0.55 V.
      - ``ripple`` and ``slope`` at every corner; ``slope`` prints the steering skews and the cascode bias
        shifts.
+   * - RV12
+     - ``make demo``, the README's first command, stopped on a fresh clone because the merged extraction that
+       its bench simulates was not built.
+     - serious
+     - ``demo`` depends on ``extracted``, which builds the layout, the extraction and the merge.
+     - ``make demo`` run to its end in a fresh clone with an empty HOME (README).
+   * - RV13
+     - The lock deck's reltol of 1e-3 moved the charge per cycle by 0.7 to 1.2 fC at ss_cold, not
+       monotonically in phase, so the closed loop had false equilibria and the static phase offset rested on
+       integration error.
+     - serious
+     - The lock deck runs at 1e-3 only until lock_post sees the loop near lock. From the next ref edge on,
+       each pump pulse runs in a span at a tolerance whose charge error was measured well under 0.1 fC a
+       cycle on fixed-phase runs (``benches/tolerance.py``), and lock_post judges that part alone. The
+       locked phase offset is printed beside the ripple bench's null in the datasheet.
+     - ``lock`` at every corner; the tolerance runs in ``doc/timing.rst``.
+   * - RV14
+     - The drawn core's slope near zero misses 10% at ff_cold and ff_hot, where CI holds only tt.
+     - minor
+     - ``make slope-drawn`` runs slope_drawn at every corner and vctrl outside CI. ff_cold reads 12.9 to
+       13.4% and ff_hot 10.6 to 11.7%, every other point 6.3 to 9.96%, with the up side steering 13 to 15 ps
+       after the down side at the fast corners. The fix, a compact driver cell, is open
+       (``signoff/pending``).
+     - ``make slope-drawn`` at commit f78a003, recorded in the datasheet's extracted column.
+   * - RV15
+     - During acquisition from a fast bench VCO at ss_cold, dump stood up to 450 mV from vctrl for a few
+       hundred nanoseconds.
+     - minor
+     - None. It costs acquisition time only, because at lock both sides steer together. Recorded in the
+       design notes beside the dump-lead case.
+     - ``dump_lead`` holds the case that matters at lock.
