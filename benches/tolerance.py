@@ -2,6 +2,7 @@
 """Charge error and cost of the lock bench's tolerance settings, on fixed-phase runs of the core."""
 
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -49,8 +50,12 @@ CANDIDATES = [
     ("span_1e5_cap1n", LOOSE, "reltol=1e-5", "1n"),
     ("span_1e5_trap_cap1n", LOOSE, "reltol=1e-5 method=trap", "1n"),
     ("span_1e3_chgtol15", LOOSE, "chgtol=1e-15", None),
+    ("span_1e4_trtol07", LOOSE, "reltol=1e-4 trtol=0.7", None),
+    ("span_1e3_trtol007", LOOSE, "trtol=0.07", None),
+    ("span_1e3_trtol007_trap", LOOSE, "trtol=0.07 method=trap", None),
+    ("span_1e4_trtol1_trap", LOOSE, "reltol=1e-4 trtol=1 method=trap", None),
 ]
-JOBS = 3
+JOBS = 2
 
 
 def spans(cycles, tight_cycles):
@@ -83,11 +88,11 @@ def setting_deck(vdda, vddd, vctrl, phase, data, loose, tight, cap=None):
     text = replace_once(text, f"\n.tran 50p {stop}\n", f"\n.options {loose} {SOLVER}\n{tran}\n")
     if tight:
         text = replace_once(text, "\nrun\n", "\n" + span_steps(spans(CYCLES, TIGHT_CYCLES), tight, loose) + "\n")
-    return text
+    return replace_once(text, "\nquit\n", "\nrusage traniter\nquit\n")
 
 
 def simulate(folder, name, text):
-    """Run one deck and return its CPU seconds; an ngspice error raises MeasureError."""
+    """Run one deck and return its CPU seconds and Newton iterations; an ngspice error raises MeasureError."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     with open(Path(folder) / f"{name}.log", "w") as log:
@@ -99,7 +104,10 @@ def simulate(folder, name, text):
            if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
     if process.returncode or bad:
         raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % process.returncode])[0]}")
-    return usage.ru_utime + usage.ru_stime
+    iterations = re.findall(r"^Transient iterations = (\d+)\s*$", text, re.M)
+    if len(iterations) != 1:
+        raise MeasureError(f"{name} gives {len(iterations)} counts of its iterations, not one")
+    return usage.ru_utime + usage.ru_stime, int(iterations[0])
 
 
 def filter_charge(time, vctrl, vc1, at):
@@ -108,11 +116,11 @@ def filter_charge(time, vctrl, vc1, at):
 
 
 def setting_run(folder, setting, vdda, vddd, vctrl, phase):
-    """Charges of the compared cycles, the filter's charge gained over them, CPU seconds and points of one setting."""
+    """Charges of the compared cycles, the filter's charge gained over them, and the cost of one setting."""
     name, loose, tight, cap = setting
     data = f"{name}.txt"
     (Path(folder) / data).unlink(missing_ok=True)
-    seconds = simulate(folder, name, setting_deck(vdda, vddd, vctrl, phase, data, loose, tight, cap))
+    seconds, iterations = simulate(folder, name, setting_deck(vdda, vddd, vctrl, phase, data, loose, tight, cap))
     time, (current, volts, vc1) = read_wrdata(Path(folder) / data, len(PROBES))
     charges = charges_per_cycle(time, current, CYCLES)[-COMPARED:]
     edges = cycle_edges(CYCLES)[-COMPARED:]
@@ -120,7 +128,7 @@ def setting_run(folder, setting, vdda, vddd, vctrl, phase):
     if ends[-1] > time[-1]:
         raise MeasureError(f"{name} ended at {time[-1]:g} s, before its last compared cycle")
     held = np.diff(filter_charge(time, volts, vc1, ends))[0]
-    return charges, held, seconds, len(time)
+    return charges, held, (seconds, len(time), iterations)
 
 
 def errors(charges, held, reference_charges, reference_held):
@@ -131,6 +139,12 @@ def errors(charges, held, reference_charges, reference_held):
     difference = charges - reference_charges
     worst = difference[np.argmax(np.abs(difference))]
     return difference.mean(), worst, (held - reference_held) / len(charges)
+
+
+def print_cost(name, seconds, points, iterations):
+    print(f"{name}_cpu_s = {seconds:.4g}")
+    print(f"{name}_points = {points}")
+    print(f"{name}_iterations = {iterations}")
 
 
 def main():
@@ -145,17 +159,15 @@ def main():
             runs = list(pool.map(lambda setting: setting_run(folder, setting, vdda, vddd, vctrl, phase), settings))
     except (KeyError, ValueError, OSError, MeasureError) as error:
         sys.exit(f"tolerance: {error}")
-    (reference_charges, reference_held, reference_seconds, reference_points), *others = runs
+    (reference_charges, reference_held, cost), *others = runs
     print(f"reference_charge_fc = {reference_charges.mean() * 1e15:.5g}")
-    print(f"reference_cpu_s = {reference_seconds:.4g}")
-    print(f"reference_points = {reference_points}")
-    for (name, *_), (charges, held, seconds, points) in zip(CANDIDATES, others):
+    print_cost("reference", *cost)
+    for (name, *_), (charges, held, cost) in zip(CANDIDATES, others):
         mean, worst, state = errors(charges, held, reference_charges, reference_held)
         print(f"{name}_error_fc = {mean * 1e15:.4g}")
         print(f"{name}_worst_fc = {worst * 1e15:.4g}")
         print(f"{name}_state_error_fc = {state * 1e15:.4g}")
-        print(f"{name}_cpu_s = {seconds:.4g}")
-        print(f"{name}_points = {points}")
+        print_cost(name, *cost)
 
 
 if __name__ == "__main__":

@@ -47,6 +47,7 @@ def test_the_deck_runs_at_the_lock_settings(kit):
     loose = setting_deck(1.2, 1.2, 0.6, 17e-12, "out.txt", LOOSE, None)
     assert f"\n.options {LOOSE} klu\n.tran 100p {stop}\n" in loose
     assert "\nrun\n" in loose and "option" not in loose.split(".control")[1]
+    assert "\nrusage traniter\nquit\n" in loose
     tight = setting_deck(1.2, 1.2, 0.6, 17e-12, "out.txt", LOOSE, "reltol=1e-5", "1n")
     assert f"\n.tran 100p {stop} 0 1n\n" in tight
     assert tight.count("option reltol=1e-5") == 12
@@ -103,5 +104,23 @@ def test_a_failing_run_fails(kit, monkeypatch):
     fake.write_text("#!/bin/sh\necho 'Error: no such device'\nexit 1\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(MeasureError):
+        setting_run(kit, ("loose", LOOSE, None, None), 1.2, 1.2, 0.6, 17e-12)
+
+
+def test_a_run_without_its_iteration_count_fails(kit, monkeypatch):
+    tools = kit / "tools"
+    tools.mkdir()
+    time = np.arange(0, FIRST_EDGE + (CYCLES + 1.5) * PERIOD, 10e-12)
+    columns = np.column_stack([time, np.zeros_like(time), time, np.full_like(time, 0.6), time, np.full_like(time, 0.6)])
+    np.savetxt(kit / "data.txt", columns)
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncp {kit / 'data.txt'} loose.txt\necho \"$COUNT\"\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("COUNT", "Transient iterations = 1234")
+    *_, cost = setting_run(kit, ("loose", LOOSE, None, None), 1.2, 1.2, 0.6, 17e-12)
+    assert cost[1:] == (len(time), 1234)
+    monkeypatch.setenv("COUNT", "no count")
     with pytest.raises(MeasureError):
         setting_run(kit, ("loose", LOOSE, None, None), 1.2, 1.2, 0.6, 17e-12)
