@@ -41,7 +41,8 @@ cvco vctrl 0 200f
 cready ready 0 5f
 
 .ic v(phase)=0
-* reltol 1e-3 here halves the whole macro's run time against the configuration's 1e-4
+* reltol 1e-3 here halves the whole macro's run time against the configuration's 1e-4. It is far too
+* coarse for the pump's charge near lock, so the part that lock_post judges runs each pulse tighter.
 .options reltol=1e-3 klu
 .tran 100p {tstop}
 
@@ -53,28 +54,77 @@ cready ready 0 5f
 
 .control
 save v(ref) v(fb) v(vctrl) v(ready) v(ibias) i(vdda) i(vddd) i(vbias_pin)
+set numdgt=12
 
-* The run stops once lock_post sees lock held, checked every 0.2 us from 2 us, because the
-* corners lock at different times and tstop only caps the slowest. Deck .meas lines would not
-* run in a stopped analysis, so the measures follow the loop.
-let check = 2u
+* coarse part
+* The loop wakes and pulls in at reltol 1e-3, checked every 0.1 us from 1 us until lock_post sees it
+* near lock, and at the latest until 4.3 us, which leaves the tight part room for its window before
+* tstop. Each stop must be deleted before the resume, or ngspice stops again at the next point. A
+* resume after a failed step starts the run again from zero, so the deck quits wherever the data
+* end short of the stop.
+let checks = 0
+let check = 1u
 stop when time > $&check
 run
-dowhile check < tstop_run
+if time[length(time) - 1] < check
+  quit
+end
+dowhile checks < 33
   wrdata lock_check.txt v(ref) v(fb) v(vctrl)
-  set held = `python3 $ROOT/benches/lock_post.py --held lock_check.txt $&supply $&digital`
-  if $held > 0
+  set near = `python3 $ROOT/benches/lock_post.py --near lock_check.txt $&supply $&digital`
+  if $near > 0
     break
   end
-  let check = check + 0.2u
+  let checks = checks + 1
+  let check = 1u + checks*0.1u
   delete all
-  if check < tstop_run
-    stop when time > $&check
-  end
+  stop when time > $&check
   resume
+  if time[length(time) - 1] < check
+    quit
+  end
 end
-* lock.txt, which the post reads, is written only here, after the loop: a run that dies
-* inside the loop leaves no lock.txt for the post to judge
+
+* tight part
+* From the next ref edge on, the pulses run with trapezoidal steps at reltol 1e-4 and trtol 1, from
+* 0.5 ns before to 1.9 ns after each ref edge (the source's edges fall at 1 ns + k*period), and the
+* rest of each cycle as before. That holds the charge a cycle within 0.03 fC of a run at reltol 1e-6,
+* where 1e-3 was up to 0.9 fC off. lock_post judges this part alone, so the run goes on until lock
+* has been met and held within it, checked every 10 cycles.
+let edge = 1n + period*ceil((time[length(time) - 1] + 0.5n - 1n)/period)
+let tight_from = edge - 0.5n
+print tight_from > lock_tight.txt
+let cycles = 0
+dowhile edge + 1.9n < tstop_run
+  let open = edge - 0.5n
+  let close = edge + 1.9n
+  delete all
+  stop when time > $&open
+  resume
+  if time[length(time) - 1] < open
+    quit
+  end
+  delete all
+  option reltol=1e-4 trtol=1 method=trap
+  stop when time > $&close
+  resume
+  if time[length(time) - 1] < close
+    quit
+  end
+  option reltol=1e-3 trtol=7 method=gear
+  let edge = edge + period
+  let cycles = cycles + 1
+  if cycles = 10
+    let cycles = 0
+    wrdata lock_check.txt v(ref) v(fb) v(vctrl)
+    set held = `python3 $ROOT/benches/lock_post.py --held lock_check.txt lock_tight.txt $&supply $&digital`
+    if $held > 0
+      break
+    end
+  end
+end
+* lock.txt, which the post reads, is written only here, after the loops: a run that dies inside
+* them leaves no lock.txt for the post to judge
 wrdata lock.txt v(ref) v(fb) v(vctrl)
 
 * power over the last 100 cycles

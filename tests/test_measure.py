@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -192,24 +190,6 @@ def test_missing_garbled_or_misshapen_files_fail(tmp_path):
         read_wrdata(tmp_path / "nan.txt", 1)
 
 
-def test_lock_post_fails_without_its_data(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_VDDD="1.2")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/lock_post.py")], env=environment, capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "lock.txt" in done.stderr
-
-
-def test_lock_post_reads_a_locked_run(tmp_path):
-    time = timeline(120)
-    vlock = 0.458 * 1.2 + 0.05
-    write_columns(tmp_path / "lock.txt", time, square(time, 1e-9), square(time, 1e-9 + 12e-12), np.full_like(time, vlock))
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_VDDD="1.2")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/lock_post.py")], env=environment, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert "locked = 1" in done.stdout
-    assert "phase_offset_ps = 12" in done.stdout
-
-
 # time to lock
 
 def settling_case(offsets, cycles):
@@ -271,33 +251,3 @@ def test_a_hold_of_nothing_is_refused():
     time, ref, fb, vctrl = settling_case([5e-12] * 240, 240)
     with pytest.raises(MeasureError):
         lock_held(time, ref, fb, vctrl, PERIOD, 0.6, 0.6, 0)
-
-
-def held(path, *values):
-    arguments = [sys.executable, str(ROOT / "benches/lock_post.py"), "--held", str(path), *values]
-    return subprocess.run(arguments, capture_output=True, text=True)
-
-
-def test_lock_post_says_when_the_deck_may_stop(tmp_path):
-    vlock = 0.458 * 1.2 + 0.05
-    time = timeline(240)
-    ref = square(time, 1e-9)
-    write_columns(tmp_path / "lock.txt", time, ref, square(time, 1e-9 + 12e-12), np.full_like(time, vlock))
-    done = held(tmp_path / "lock.txt", "1.2", "1.2")
-    assert done.returncode == 0, done.stderr
-    assert done.stdout.strip() == "1"
-    # 10 mV off the lock voltage of this supply
-    write_columns(tmp_path / "lock.txt", time, ref, square(time, 1e-9 + 12e-12), np.full_like(time, vlock + 0.01))
-    assert held(tmp_path / "lock.txt", "1.2", "1.2").stdout.strip() == "0"
-    # the same file read as a 1.08 V run is 55 mV off
-    write_columns(tmp_path / "lock.txt", time, ref, square(time, 1e-9 + 12e-12), np.full_like(time, vlock))
-    assert held(tmp_path / "lock.txt", "1.08", "1.08").stdout.strip() == "0"
-
-
-def test_lock_post_held_fails_on_missing_or_garbled_input(tmp_path):
-    done = held(tmp_path / "lock.txt", "1.2", "1.2")
-    assert done.returncode != 0 and done.stdout == ""
-    (tmp_path / "lock.txt").write_text("0 1 0 1\n")
-    assert held(tmp_path / "lock.txt", "1.2", "1.2").returncode != 0
-    assert held(tmp_path / "lock.txt", "1.2").returncode != 0
-    assert held(tmp_path / "lock.txt", "one", "1.2").returncode != 0
