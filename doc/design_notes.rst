@@ -383,3 +383,46 @@ Lock file judged mid-run (found by reading the deck, not seen in a run)
    ngspice died after a check, the post could have judged that partial record. The checks now write
    lock_check.txt, and lock.txt is written once, after the loop (commit ec0aba7), so a run that dies
    inside the loop leaves no lock.txt and the bench fails.
+
+Lock at a false equilibrium
+   The lock deck ran wholly at reltol 1e-3, where a pump pulse's charge is off by up to about 1 fC a
+   cycle, 10 ps of phase at Icp. On the core at ss_cold, vctrl 0.4 V and +28 ps, a run at 1e-3 read
+   0.93 fC a cycle more than a run at 1e-6, and at tt, 0.6 V and +17 ps, 0.29 fC more (``signoff sim
+   benches/tolerance.toml tolerance``, commit 678408d). The error changes with the pulse widths, so the
+   closed loop settles where the pump's charge and its error add up to zero, which can lie 20 ps from
+   the null. The lock run of 67bb4d6 at ss_cold held at +46.0 ps and was judged locked, where the
+   ripple bench puts the null at 27.8 ps (``signoff sim signoff/spacp.toml lock --corner ss_cold``),
+   and the review of the drawn core (Design review of the spacp plan, Review of the drawn core) saw a
+   run at the same corner sit at +11 ps for 1.5 us and then step to +28 ps. The deck now runs at 1e-3
+   only until the loop is near lock, and then runs each pump pulse with trapezoidal steps at reltol
+   1e-4 and trtol 1, within 0.03 fC a cycle of reltol 1e-6 at both corners. The post judges that part alone (``doc/timing.rst``). The locked offset then
+   lands near the ripple bench's null at the lock's vctrl (0.458 vdda + 0.05 V), interpolated between
+   its points at 0.4, 0.55 and 0.7 V:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Lock vctrl
+        - Ripple bench's null
+        - Locked offset, reltol 1e-3 (67bb4d6)
+        - Locked offset, tight part (9653b6f)
+      * - tt
+        - 0.600 V
+        - 17.2 ps
+        - +15.4 ps
+        - +19.1 ps
+      * - ss_cold
+        - 0.545 V
+        - 27.8 ps
+        - +46.0 ps
+        - +32.5 ps
+
+   The nulls come from ``signoff sim signoff/spacp.toml ripple --corner ss_cold`` and the same at tt
+   (commit 67bb4d6, 15.9, 17.8 and 16.0 ps at tt, 28.4, 27.8 and 25.5 ps at ss_cold). Its search runs at the configuration's reltol
+   1e-4, so the nulls may be a few ps off themselves. The fixed-phase runs at 1e-6 above read +0.31 fC
+   a cycle at ss_cold, 0.4 V and +28 ps, which puts the null there near 25 ps, 3 ps under the bench's,
+   and -0.07 fC at tt, 0.6 V and +17 ps, which puts it near 17.7 ps. At tt the 1e-3 run ended near the
+   null by chance, after it had wandered from -15 to +20 ps between 1.8 and 3.8 us. At ss_cold the
+   window that met the lock criterion still held the end of the loop's settling: the offset fell from
+   +32.7 ps at 3.5 us to +31.7 ps at 3.8 us, and its decay extrapolates to about 30 ps.

@@ -78,46 +78,175 @@ that they leave. A 2-core machine can't run the whole sign-off within CI's 120 m
 Lock bench
 ----------
 
-The lock bench's VCO and divider now run freely from t = 0, so fb meets the detector at release with
-whatever phase the wake left, 2.35 ns late at tt. Lock then shows 4.7 us into the run at tt (the end of the
-first 100-cycle window that meets the lock criterion), so the runs last 5.5 us. The loop pulls in within
-about 1 us of release and then settles along the filter's slow zero, from -38 ps at 2 us to -10 ps at
-5 us. A 5.5 us run at tt took 56 minutes beside three other workers (schematic, detector of the range
-bench and the earlier pump).
+The lock bench's VCO and divider run freely from t = 0, so fb meets the detector at release with
+whatever phase the wake left, 2.35 ns late at tt. The loop pulls in within about 1 us of release. The
+run then has two parts:
 
-Two settings were tried on a 1.2 us piece of the run at tt and not taken:
+- The coarse part runs at reltol 1e-3. From 1 us on, every 0.1 us, the deck asks ``lock_post.py
+  --near`` whether the last 50 cycles' edge differences lie within 20 ps of each other with vctrl
+  within 5 mV of its target. It ends there, or at 4.3 us at the latest.
+- The tight part starts at the next ref edge. Each pump pulse, from 0.5 ns before to 1.9 ns after each
+  ref edge, runs with trapezoidal steps at reltol 1e-4 and trtol 1, and the rest of each cycle as in
+  the coarse part. Every 10 cycles the deck asks ``lock_post.py --held`` whether the lock criterion has
+  been met on the tight part alone and held for 0.25 us past the end of its first locked 100-cycle
+  window.
+
+``lock_post.py`` judges the last 100 cycles and finds the lock time within the tight part only, and it
+fails the run if those cycles reach back into the coarse part, or if a lock lies more than 0.25 ns
+from zero, where the spans would no longer hold the whole pulse. 5.5 us stays as the cap. Each stop
+adds a breakpoint, so a stopped run is not identical to an uninterrupted one, and a resume after a
+failed step would start the run again from zero, so the deck quits where its data end short of a stop
+and the bench fails.
+
+Tolerance of the pump pulses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At reltol 1e-3 the lock settled at false equilibria (see the design notes). The settings below were run
+on the core at a fixed phase error near the null, with ``benches/tolerance.py`` (``signoff sim
+benches/tolerance.toml tolerance --corner ss_cold --at vctrl=0.4 --at phase=28``, and the same at tt
+with ``--at vctrl=0.6 --at phase=17``, commit 678408d). Each run takes 20 cycles at the lock deck's
+reltol 1e-3 and 100 ps step cap, with the setting in the spans about the last 12 ref edges. The error is
+the mean charge of the last 8 cycles less that of a run at reltol 1e-6 throughout, which read +0.309 fC
+a cycle at ss_cold and -0.073 fC at tt. The filter's own charge (vctrl and vc1 on their nominal
+capacitors) gave errors within 0.05 fC of these for every setting under 0.05 fC. The cost is the run's
+Newton iterations, since they set the lock run's time. The run at 1e-6 throughout took 81579 iterations
+at ss_cold and 76123 at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - Setting
-     - Points
-     - Wall time
-     - Outcome
-   * - ``.tran 100p``, which caps the step at 100 ps
-     - 23023
-     - 895 s
-     - reference
-   * - a TMAX of 1 ns
-     - 16844
-     - 834 s
-     - 7% faster, and vctrl differs by 3 mV at the end of the pull-in
+   * - Setting in the spans
+     - Error at ss_cold, fC
+     - Error at tt, fC
+     - Iterations at ss_cold
+     - Iterations at tt
+   * - none, reltol 1e-3 throughout
+     - +0.926
+     - +0.289
+     - 10819
+     - 10833
+   * - reltol 1e-6
+     - +0.026
+     - +0.021
+     - 37457
+     - 35157
+   * - reltol 1e-5
+     - -0.038
+     - +0.015
+     - 23385
+     - 23554
+   * - reltol 3e-5
+     - -0.127
+     - +0.032
+     - 18711
+     - 18540
+   * - reltol 1e-4
+     - -0.375
+     - +0.062
+     - 14934
+     - 14607
+   * - reltol 1e-4, trtol 1
+     - -0.040
+     - +0.028
+     - 21363
+     - 20526
+   * - trtol 0.07
+     - -0.039
+     - +0.014
+     - 21451
+     - 21535
+   * - chgtol 1e-16
+     - -0.075
+     - +0.081
+     - 18147
+     - 18093
+   * - reltol 1e-4, trapezoidal
+     - -0.287
+     - +0.024
+     - 12775
+     - 12677
+   * - reltol 1e-5, trapezoidal
+     - -0.014
+     - +0.037
+     - 19668
+     - 19520
+   * - reltol 1e-4, trtol 1, trapezoidal
+     - -0.010
+     - +0.029
+     - 17907
+     - 17698
+   * - reltol 1e-5, with a step cap of 1 ns throughout
+     - -0.035
+     - +0.005
+     - 22429
+     - 22065
 
-The edges, not the step cap, set the cost, and the sequencer's kit flip-flops are still two thirds of each
-Newton iteration.
+The error comes from the step sizes within the pulses and not from Newton's tolerance: trtol 1 at reltol
+1e-4, and trtol 0.07 at reltol 1e-3, read as reltol 1e-5 does. The deck takes trapezoidal steps at reltol
+1e-4 and trtol 1, the cheapest setting under 0.05 fC at both corners. A pulse then costs about twice the
+iterations of a pulse at 1e-3. A 1 ns step cap made the core cheaper, but with it the lock run at tt
+stopped 0.33 us into the run with "timestep too small" at the bias source's node, so the deck keeps its
+100 ps cap.
 
-A profile of the first 1.2 us at tt (``rusage all``) puts 735 of 804 s in device evaluation, at 4.0 Newton
-iterations a point. The sequencer holds 434 of the macro's 664 transistors (352 in its eleven kit
-flip-flops), so it costs about 60% of every lock run although its clock is gated off after release.
+In closed loop the setting agrees with a tighter one. At tt the lock run with reltol 1e-5 and
+trapezoidal steps in the spans (a hand run of commit 9653b6f's deck with the spans' option line
+changed) locked at 19.088 ps with lock shown at 3.369 us, and the deck as committed at 19.105 ps, also at
+3.369 us.
 
-The runs now stop once lock has held. From 2 us on, every 0.2 us, the deck writes its edges and asks
-``lock_post.py --held`` whether the lock criterion has been met and held for 0.25 us past the end of the
-first locked 100-cycle window. 5.5 us stays as the cap for the slowest corner, and ``lock_post.py`` still
-judges the last 100 cycles of whatever ran. Each stop adds a breakpoint, so a stopped run is not identical
-to an uninterrupted one: over 0.6 us at tt vctrl differed by 0.23 mV at most and the edges by 0.6 ps,
-except three edges of the pull-in (6.5 to 15.7 ps), far inside the lock window. At ff_cold the run
-stopped at 3.6 us after 42 minutes (lock shown at 3.216 us), where the whole run of 60894c8 took 70
-minutes.
+Run times
+~~~~~~~~~
+
+Each run below was the only lock run on the 8-core machine, with none to three simulations of other
+workers beside it, and each held one core for its whole time (CPU time equal to wall time within 1%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Stopped at
+     - Lock shown at
+     - Phase offset
+     - Minutes
+   * - commit 67bb4d6, reltol 1e-3 throughout
+     - tt
+     - 5.0 us
+     - 4.68 us
+     - +15.4 ps
+     - 29.9
+   * - commit 67bb4d6, reltol 1e-3 throughout
+     - ss_cold
+     - 3.2 us
+     - 2.88 us
+     - +46.0 ps
+     - 17.7
+   * - commit 9653b6f, tight part from 1.90 us
+     - tt
+     - 3.63 us
+     - 3.37 us
+     - +19.1 ps
+     - 31.4
+   * - commit 9653b6f, tight part from 2.40 us
+     - ss_cold
+     - 3.93 us
+     - 3.68 us
+     - +32.5 ps
+     - 34.6
+
+(``signoff sim signoff/spacp.toml lock --corner tt`` and the same at ss_cold.) A tight cycle takes about
+1.9 times as long as a coarse one. At tt the run is about as long as before, because the coarse part now
+ends near lock at 1.9 us where the old run waited until 5.0 us for its wandering offset to hold still.
+At ss_cold it takes twice as long. The old run stopped at its false equilibrium of +46 ps, while the
+tight part has to follow the loop from there towards the null, and the last picoseconds settle with a
+time constant of about 0.6 us before a 100-cycle window and its hold fit (+40.7 ps at 2.5 us, +36.2 ps
+at 3.0 us, +31.7 ps at 3.8 us). That tail is the loop's own, so it takes as long at any tolerance, and
+only its cost per cycle can change.
+
+A profile of the first 1.2 us at tt (``rusage all``, an earlier design) put 735 of 804 s in device
+evaluation, at 4.0 Newton iterations a point. The sequencer holds 434 of the macro's 664 transistors
+(352 in its eleven kit flip-flops), so it costs about 60% of every lock run although its clock is gated
+off after release. A step cap of 1 ns on that piece was only 7% faster, and moved vctrl by 3 mV at the
+end of the pull-in.
 
 Ripple bench
 ------------
