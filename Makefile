@@ -59,7 +59,8 @@ doc/spacp_cp_layout.png: build/layout/spacp_cp.gds layout/plot.py
 # the main job: the whole macro wakes and locks at tt
 demo: setup seq extracted
 	signoff sim signoff/spacp.toml lock --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/spacp.sim.lock/spec/lock/tt doc/lock_tt.png
+	$(PYTHON) tools/plot_lock.py build/signoff/spacp.sim.lock/spec/lock/tt doc/lock_tt.png \
+		--title "spacp wake-up and lock at tt, extracted core, make demo at $$(git rev-parse --short HEAD)"
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

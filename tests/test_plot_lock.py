@@ -31,7 +31,8 @@ def test_plot_writes_a_png(tmp_path):
 
 
 def test_plot_fails_on_a_missing_run(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "tools/plot_lock.py"), str(tmp_path), str(tmp_path / "x.png")],
+    done = subprocess.run([sys.executable, str(ROOT / "tools/plot_lock.py"), str(tmp_path), str(tmp_path / "x.png"),
+                           "--title", "test"],
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "x.png").exists()

@@ -54,7 +54,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the lock bench's run folder, holding lock.txt")
     parser.add_argument("out", help="PNG to write")
-    parser.add_argument("--title", default="spacp wake-up and lock, schematic, tt")
+    parser.add_argument("--title", required=True, help="names the run that made the data")
     arguments = parser.parse_args()
     try:
         plot(Path(arguments.run) / "lock.txt", arguments.out, arguments.title)
