@@ -3,8 +3,9 @@
 // Real-number model of the spacp detector, pump and loop filter.
 // The detector's flip-flops are set by ref_clock and fb_clock and cleared together a reset delay after both are
 // set, and pfd_en low holds them clear. Each pump side steers Icp into vctrl from a steering delay after its
-// detector output rises until a steering delay after it falls, and leaves a charge at turn-off that depends on
-// the pulse width. Between events the filter with the preset paths is linear, and we advance it in closed form.
+// detector output rises until a steering delay after it falls, with its current a lag behind its cascode gates,
+// and leaves a charge at turn-off that depends on the pulse width. Between events the filter with the preset
+// paths is linear, and we advance it in closed form.
 //
 // Every value is SI. The defaults are the typical design values. +spacp_params=FILE replaces any of them at time 0
 // from lines of "name value ...", with # starting a comment, and a line that can't be read is fatal. Tables are
@@ -20,7 +21,7 @@ module spacp_model #(
 );
 
     localparam int MAX_POINTS = 8;
-    localparam int ICP_UP = 0, ICP_DN = 1, LEAK_VCTRL = 2, LEAK_VC1 = 3, RESET_UP = 4, RESET_DN = 5;
+    localparam int ICP_UP = 0, ICP_DN = 1, LEAK_VCTRL = 2, LEAK_VC1 = 3, LAG_UP = 4, LAG_DN = 5, RESET_UP = 6, RESET_DN = 7;
     localparam int VCTRL_GRID = 0, SEPARATION_GRID = 1, UP_WIDTH_GRID = 2, DN_WIDTH_GRID = 3;
 
     // supply and filter
@@ -53,6 +54,9 @@ module spacp_model #(
     real Icp_dn[MAX_POINTS] = '{100e-6, 100e-6, 100e-6, 0, 0, 0, 0, 0};
     real leak_vctrl[MAX_POINTS] = '{0, 0, 0, 0, 0, 0, 0, 0};
     real leak_vc1[MAX_POINTS] = '{0, 0, 0, 0, 0, 0, 0, 0};
+    // each side's current at vctrl behind its cascode gates' crossing
+    real lag_up[MAX_POINTS] = '{0, 0, 0, 0, 0, 0, 0, 0};
+    real lag_dn[MAX_POINTS] = '{0, 0, 0, 0, 0, 0, 0, 0};
 
     // charge at turn-off beyond Icp over the steered time, against pulse width
     int  up_width_count = 1;
@@ -98,7 +102,7 @@ module spacp_model #(
 
     string tokens[$];
     real   numbers[$];
-    int    table_sizes[7] = '{-1, -1, -1, -1, -1, -1, -1};
+    int    table_sizes[8] = '{-1, -1, -1, -1, -1, -1, -1, -1};
     real   q_up_values[$], q_dn_values[$];
     bit    q_up_given = 0, q_dn_given = 0;
 
@@ -196,6 +200,8 @@ module spacp_model #(
                 else if (name == "Icp_dn") table_index = ICP_DN;
                 else if (name == "leak_vctrl") table_index = LEAK_VCTRL;
                 else if (name == "leak_vc1") table_index = LEAK_VC1;
+                else if (name == "lag_up") table_index = LAG_UP;
+                else if (name == "lag_dn") table_index = LAG_DN;
                 else if (name == "t_reset_up") table_index = RESET_UP;
                 else if (name == "t_reset_dn") table_index = RESET_DN;
                 else return 0;
@@ -210,6 +216,8 @@ module spacp_model #(
                 else if (name == "Icp_dn") Icp_dn[i] = numbers[i];
                 else if (name == "leak_vctrl") leak_vctrl[i] = numbers[i];
                 else if (name == "leak_vc1") leak_vc1[i] = numbers[i];
+                else if (name == "lag_up") lag_up[i] = numbers[i];
+                else if (name == "lag_dn") lag_dn[i] = numbers[i];
                 else if (name == "t_reset_up") t_reset_up[i] = numbers[i];
                 else t_reset_dn[i] = numbers[i];
             return 1;
@@ -254,6 +262,10 @@ module spacp_model #(
             $fatal(1, "spacp_model: %s: supply, resistances and capacitances must be positive", path);
         if (!(t_ref_up >= 0 && t_fb_dn >= 0 && tau_up_on >= 0 && tau_up_off >= 0 && tau_dn_on >= 0 && tau_dn_off >= 0))
             $fatal(1, "spacp_model: %s: delays must not be negative", path);
+        for (int i = 0; i < vctrl_count; i++)
+            if (!(tau_up_on + lag_up[i] >= 0 && tau_up_off + lag_up[i] >= 0 && tau_dn_on + lag_dn[i] >= 0 &&
+                  tau_dn_off + lag_dn[i] >= 0))
+                $fatal(1, "spacp_model: %s: a lag must not put a side's current ahead of its detector output", path);
         for (int i = 0; i < separation_count; i++)
             if (!(t_reset_up[i] > 0 && t_reset_dn[i] > 0 && t_rearm > t_reset_up[i] && t_rearm > t_reset_dn[i]))
                 $fatal(1, "spacp_model: %s: reset delays must be positive and end before t_rearm", path);
@@ -288,6 +300,8 @@ module spacp_model #(
             ICP_DN: return Icp_dn[i];
             LEAK_VCTRL: return leak_vctrl[i];
             LEAK_VC1: return leak_vc1[i];
+            LAG_UP: return lag_up[i];
+            LAG_DN: return lag_dn[i];
             RESET_UP: return t_reset_up[i];
             default: return t_reset_dn[i];
         endcase
@@ -444,18 +458,28 @@ module spacp_model #(
         return a > b ? a : b;
     endfunction
 
-    always @(posedge up) steer_up <= #(tau_up_on * 1e12) 1'b1;
+    // The lag is taken at the vctrl of each detector edge.
 
-    always @(negedge up) begin
-        up_width = ($realtime - up_rise) * 1e-12;
-        steer_up <= #(later_of(tau_up_off, tau_up_on - up_width) * 1e12) 1'b0;
+    always @(posedge up) begin
+        advance();
+        steer_up <= #((tau_up_on + lookup(LAG_UP, vctrl)) * 1e12) 1'b1;
     end
 
-    always @(posedge dn) steer_dn <= #(tau_dn_on * 1e12) 1'b1;
+    always @(negedge up) begin
+        advance();
+        up_width = ($realtime - up_rise) * 1e-12;
+        steer_up <= #((later_of(tau_up_off, tau_up_on - up_width) + lookup(LAG_UP, vctrl)) * 1e12) 1'b0;
+    end
+
+    always @(posedge dn) begin
+        advance();
+        steer_dn <= #((tau_dn_on + lookup(LAG_DN, vctrl)) * 1e12) 1'b1;
+    end
 
     always @(negedge dn) begin
+        advance();
         dn_width = ($realtime - dn_rise) * 1e-12;
-        steer_dn <= #(later_of(tau_dn_off, tau_dn_on - dn_width) * 1e12) 1'b0;
+        steer_dn <= #((later_of(tau_dn_off, tau_dn_on - dn_width) + lookup(LAG_DN, vctrl)) * 1e12) 1'b0;
     end
 
     always @(steer_up or steer_dn or bias_en or buf_en or preset_en) begin

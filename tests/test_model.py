@@ -143,3 +143,50 @@ def test_every_kind_of_bad_line_fails(program, tmp_path, change):
 def test_a_missing_parameter_file_fails(program, tmp_path):
     done = run(program, f"+spacp_params={tmp_path / 'absent.params'}", "+case=pulse")
     assert done.returncode != 0
+
+
+def with_lines(tmp_path, *lines):
+    path = tmp_path / "lagged.params"
+    path.write_text((CASES / "model_filter.params").read_text() + "\n".join(lines) + "\n")
+    return path
+
+
+def test_a_lag_delays_each_sides_current_and_its_turn_off_charge(program, tmp_path):
+    # up 40 ps and down 70 ps behind their gates: the same charges, each side's edges later by its own lag
+    path = with_lines(tmp_path, "lag_up 40e-12 40e-12", "lag_dn 70e-12 70e-12")
+    time, vctrl, vc1, charge = samples(program, f"+spacp_params={path}", "+case=pulse")
+    lagged = [(2.19e-9, 100e-6, 0.0), (4.33e-9, 70e-6, 0.0), (4.62e-9, -30e-6, 3.4e-15), (4.86e-9, 0.0, -1e-15)]
+    expected_vctrl, expected_vc1 = filter_response(time, 1e-9, 0.5, 0.5, lagged)
+    assert vctrl == pytest.approx(expected_vctrl, abs=1e-7)
+    assert vc1 == pytest.approx(expected_vc1, abs=1e-7)
+    assert charge[-1] == pytest.approx(100e-6 * 2.43e-9 - 30e-6 * 0.53e-9 + 3.4e-15 - 1e-15, abs=1e-21)
+    swapped = [(2.22e-9, 100e-6, 0.0), (4.30e-9, 70e-6, 0.0), (4.65e-9, -30e-6, 3.4e-15), (4.83e-9, 0.0, -1e-15)]
+    assert np.max(np.abs(vctrl - filter_response(time, 1e-9, 0.5, 0.5, swapped)[0])) > 1e-4
+
+
+def test_a_lag_that_puts_a_current_ahead_of_its_detector_output_fails(program, tmp_path):
+    # tau_up_on is 50 ps
+    done = run(program, f"+spacp_params={with_lines(tmp_path, 'lag_up 0 -60e-12')}", "+case=pulse")
+    assert done.returncode != 0
+    assert "sample" not in done.stdout
+
+
+def test_a_lag_table_needs_a_value_for_each_vctrl_point(program, tmp_path):
+    done = run(program, f"+spacp_params={with_lines(tmp_path, 'lag_up 40e-12')}", "+case=pulse")
+    assert done.returncode != 0
+    assert "sample" not in done.stdout
+
+
+def test_the_lag_is_read_at_the_vctrl_of_each_detector_edge(program, tmp_path):
+    # 40 ps at 0.4 V and 100 ps at 0.7 V give 60 ps at the up side's turn-on, where vctrl is still 0.5 V, but
+    # more at its turn-off, after the pulse has raised vctrl by tens of mV
+    flat = samples(program, f"+spacp_params={with_lines(tmp_path, 'lag_up 60e-12 60e-12')}", "+case=pulse")
+    sloped = samples(program, f"+spacp_params={with_lines(tmp_path, 'lag_up 40e-12 100e-12')}", "+case=pulse")
+    time = flat[0]
+    before = time < 4.5e-9
+    assert sloped[1][before] == pytest.approx(flat[1][before], abs=1e-9)
+    # up falls at 4.5 ns, and its side steers that much longer
+    at_fall = flat[1][np.argmin(np.abs(time - 4.5e-9))]
+    longer = 40e-12 + (100e-12 - 40e-12) * (at_fall - 0.4) / 0.3 - 60e-12
+    assert longer > 5e-12
+    assert sloped[3][-1] - flat[3][-1] == pytest.approx(100e-6 * longer, abs=1e-19)
