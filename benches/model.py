@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur on the real-number model fitted to the core at this corner, and the model's agreement."""
 
+import cmath
 import math
 import os
 import subprocess
@@ -36,6 +37,9 @@ MODEL_TOLERANCE = 1e-19
 MODEL_STEPS = 8
 # the fundamental of the two halves of the window may differ by this much once the ripple has settled
 SETTLED = 0.01
+# the lags' fit stops once a step moves neither lag by more than this
+LAG_STEP = 0.01e-12
+LAG_ITERATIONS = 20
 
 # the filter's admittance is read at a frequency where R, C1 and C2 each carry a fair share of it
 AC_FREQUENCY = 10e6
@@ -258,11 +262,23 @@ def core_point(folder, vdda, vddd, vctrl, phase, gates=None):
     charges = charges_per_cycle(time, signals["i(vsense)"], CYCLES)
     up = pulses(time, signals["v(xcore.up)"], vdda / 2, edges)
     dn = pulses(time, signals["v(xcore.dn)"], vdda / 2, edges)
-    point = {"charge": float(np.mean(charges[-AVERAGED:])), "charges": charges}
+    point = {"charge": float(np.mean(charges[-AVERAGED:])), "charges": charges,
+             "fundamental": phasor(time, signals["v(vctrl)"], fit_window_start())}
     point.update(detector_timing(up, dn, edges + SOURCE_DELAY, phase))
     if gates:
         point.update(steering_delays(time, signals, gates, up, dn, edges))
     return point
+
+
+def fit_window_start(cycles=CYCLES, averaged=AVERAGED):
+    """Start of the averaged cycles, from which the fundamental of a core run or a model run is read to its end."""
+    return FIRST_EDGE + (cycles + 0.5 - averaged) * PERIOD
+
+
+def phasor(time, volts, start):
+    """The fundamental of volts at fref from start to the end, as a complex amplitude."""
+    amplitude, phase = fundamental(time, volts, FREF, start)
+    return amplitude * cmath.exp(1j * phase)
 
 
 # fit
@@ -341,6 +357,51 @@ def fit(vdda, blocks, filter_found, fits):
     return parameters
 
 
+def fit_lags(up, dn, measured, vctrl, points=VCTRL_POINTS, frequency=FREF):
+    """Lags of the up and down currents behind their cascode gates at each of points, from fundamentals of vctrl.
+
+    up and dn are the model's fundamentals with one side alone and no lag, and measured the transistors', at runs
+    whose vctrl is given. The filter is linear, so a lag d turns a side's fundamental by exp(-j w d). Each side's
+    lag is a straight line in vctrl, and the two lines are the least squares fit of the turned sides to the
+    transistors, found by Gauss-Newton steps from zero.
+    """
+    up, dn, measured = (np.asarray(values, complex) for values in (up, dn, measured))
+    vctrl = np.asarray(vctrl, float)
+    if not (up.shape == dn.shape == measured.shape == vctrl.shape and up.size):
+        raise MeasureError("the lags need the same runs of both sides and of the transistors")
+    if not (np.any(up) and np.any(dn)):
+        raise MeasureError("a side alone gives the model no fundamental")
+    offset = vctrl - np.mean(points)
+    if np.ptp(offset) == 0:
+        raise MeasureError("the lags need runs at two or more vctrl points")
+    omega = 2 * math.pi * frequency
+    # lag at the middle of the points and its slope in vctrl, up side then down side
+    line = np.zeros(4)
+    for _ in range(LAG_ITERATIONS):
+        lags = (line[0] + line[1] * offset, line[2] + line[3] * offset)
+        turned = [side * np.exp(-1j * omega * lag) for side, lag in zip((up, dn), lags)]
+        residual = turned[0] + turned[1] - measured
+        slopes = [-1j * omega * turned[0], -1j * omega * offset * turned[0],
+                  -1j * omega * turned[1], -1j * omega * offset * turned[1]]
+        jacobian = np.column_stack([np.concatenate((slope.real, slope.imag)) for slope in slopes])
+        step = np.linalg.lstsq(jacobian, -np.concatenate((residual.real, residual.imag)), rcond=None)[0]
+        line += step
+        moved = np.abs(step[[0, 2]]) + np.abs(step[[1, 3]]) * np.max(np.abs(offset))
+        if np.max(moved) < LAG_STEP:
+            at = np.asarray(points) - np.mean(points)
+            return line[0] + line[1] * at, line[2] + line[3] * at
+    raise MeasureError(f"the lags did not settle within {LAG_ITERATIONS} steps")
+
+
+def one_side(parameters, side):
+    """The parameters with the other side's current and turn-off charge taken out."""
+    other = "dn" if side == "up" else "up"
+    alone = dict(parameters)
+    alone[f"Icp_{other}"] = np.zeros(len(parameters[f"Icp_{other}"]))
+    alone[f"q_{other}"] = np.zeros(len(parameters[f"q_{other}"]))
+    return alone
+
+
 def write_parameters(path, parameters, corner):
     lines = [f"# spacp_model parameters at {corner}, fitted by benches/model.py"]
     for name, value in parameters.items():
@@ -360,24 +421,25 @@ def compile_model(folder):
     return program
 
 
-def model_run(program, parameters, vctrl, phase, cycles, wave=None):
-    """Charge into the filter in each cycle of the model's run, and the waveform file where asked."""
+def model_run(program, parameters, vctrl, phase, cycles, wave=None, window=WINDOW_CYCLES, kind="charge"):
+    """Charge into the filter in each cycle of the model's run, or the pump's part of it with kind "pump", and the
+    waveform of its last window cycles where asked."""
     arguments = ["vvp", "-n", str(program), f"+spacp_params={parameters}", f"+vctrl={vctrl:.6g}",
                  f"+phase_ps={phase * 1e12:.6f}", f"+cycles={cycles}"]
     if wave:
         Path(wave).unlink(missing_ok=True)
-        arguments += [f"+wave={wave}", f"+window={WINDOW_CYCLES}"]
+        arguments += [f"+wave={wave}", f"+window={window}"]
     done = subprocess.run(arguments, capture_output=True, text=True, timeout=600)
-    return model_charges(done.returncode, done.stdout + done.stderr, cycles)
+    return model_charges(done.returncode, done.stdout + done.stderr, cycles, kind)
 
 
-def model_charges(returncode, output, cycles):
-    """Per-cycle charges from the model testbench's output, which must have run to its end."""
+def model_charges(returncode, output, cycles, kind="charge"):
+    """Per-cycle charges of one kind from the model testbench's output, which must have run to its end."""
     charges = {}
     finished = False
     for line in output.splitlines():
         words = line.split()
-        if words[:1] == ["charge"] and len(words) == 3:
+        if words[:1] == [kind] and len(words) == 3:
             try:
                 charges[int(words[1])] = float(words[2])
             except ValueError:
@@ -390,6 +452,30 @@ def model_charges(returncode, output, cycles):
     if not np.all(np.isfinite(values)):
         raise MeasureError("the model gave a charge that is not a number")
     return values
+
+
+def model_fundamental(program, parameters, vctrl, phase, folder):
+    """The model's fundamental at a fit run, read like the core run's and timed like it.
+
+    The model's clocks switch where the sources start, SOURCE_DELAY ahead of the core's, so its fundamental is
+    turned back by that delay.
+    """
+    wave = Path(folder) / f"fit_{label(vctrl)}_{phase * 1e12:+.0f}.txt"
+    model_run(program, parameters, vctrl, phase, CYCLES, wave, AVERAGED)
+    time, (volts,) = read_wrdata(wave, 1)
+    return phasor(time, volts, fit_window_start()) * cmath.exp(-2j * math.pi * FREF * SOURCE_DELAY)
+
+
+def lags_from_fits(program, parameters, fits, folder, corner):
+    """Each side's lag at the vctrl points, from the model's fundamentals with one side alone against the core's."""
+    runs = [(vctrl, phase) for vctrl in VCTRL_POINTS for phase in FIT_PHASES]
+    sides = {}
+    for side in SIDES:
+        path = Path(folder) / f"spacp_model_{side}.params"
+        write_parameters(path, one_side(parameters, side), corner)
+        sides[side] = [model_fundamental(program, path, vctrl, phase, folder) for vctrl, phase in runs]
+    measured = [fits[vctrl][phase]["fundamental"] for vctrl, phase in runs]
+    return fit_lags(sides["up"], sides["dn"], measured, [vctrl for vctrl, _ in runs])
 
 
 def model_ripple(program, parameters, vctrl, folder):
@@ -456,16 +542,17 @@ def main():
                            for phase in FIT_PHASES}
             checks[vctrl] = {phase: core_point(folder, vdda, vddd, vctrl, phase) for phase in CHECK_PHASES}
         parameters = fit(vdda, blocks, filter_found, fits)
+        parameters["lag_up"], parameters["lag_dn"] = lags_from_fits(program, parameters, fits, folder, corner)
         parameter_file = folder / "spacp_model.params"
         write_parameters(parameter_file, parameters, corner)
 
         results, fit_residual = {}, 0.0
         for vctrl in VCTRL_POINTS:
             phase, ripple, amplitude = model_ripple(program, parameter_file, vctrl, folder)
-            predicted = [model_run(program, parameter_file, vctrl, check, CYCLES)[-AVERAGED:].mean()
+            predicted = [model_run(program, parameter_file, vctrl, check, CYCLES, kind="pump")[-AVERAGED:].mean()
                          for check in CHECK_PHASES]
             measured = [checks[vctrl][check]["charge"] for check in CHECK_PHASES]
-            refitted = [model_run(program, parameter_file, vctrl, fitted, CYCLES)[-AVERAGED:].mean()
+            refitted = [model_run(program, parameter_file, vctrl, fitted, CYCLES, kind="pump")[-AVERAGED:].mean()
                         - fits[vctrl][fitted]["charge"] for fitted in FIT_PHASES]
             results[vctrl] = phase, ripple, amplitude, predicted, measured
             fit_residual = max(fit_residual, max(abs(q) for q in refitted))
@@ -486,6 +573,8 @@ def main():
         i = VCTRL_POINTS.index(vctrl)
         print(f"icp_up_ua_{label(vctrl)} = {parameters['Icp_up'][i] * 1e6:.5g}")
         print(f"icp_dn_ua_{label(vctrl)} = {parameters['Icp_dn'][i] * 1e6:.5g}")
+        print(f"lag_up_ps_{label(vctrl)} = {parameters['lag_up'][i] * 1e12:.4g}")
+        print(f"lag_dn_ps_{label(vctrl)} = {parameters['lag_dn'][i] * 1e12:.4g}")
         print(f"model_null_ps_{label(vctrl)} = {phase * 1e12:.4g}")
         print(f"model_ripple_uv_{label(vctrl)} = {ripple * 1e6:.4g}")
         print(f"model_fundamental_uv_{label(vctrl)} = {amplitude * 1e6:.4g}")

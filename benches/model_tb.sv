@@ -65,19 +65,23 @@ module model_tb;
         pfd_en = 1'b1;
     end
 
-    // net charge into the filter in each whole cycle, each window centred on a ref edge
+    // net charge into the filter in each whole cycle, each window centred on a ref edge, and the pump's part of it
     initial begin
-        real opening, closing;
+        real opening, closing, pump_opening, pump_closing;
         #2;
         wait_until(ref_edge(1) - period / 2);
         dut.advance();
         opening = dut.q_pump + dut.q_leak;
+        pump_opening = dut.q_pump;
         for (int k = 1; k <= cycles; k++) begin
             wait_until(ref_edge(k) + period / 2);
             dut.advance();
             closing = dut.q_pump + dut.q_leak;
+            pump_closing = dut.q_pump;
             $display("charge %0d %.9e", k, closing - opening);
+            $display("pump %0d %.9e", k, pump_closing - pump_opening);
             opening = closing;
+            pump_opening = pump_closing;
         end
     end
 

@@ -192,6 +192,14 @@ def test_model_charges_are_read_only_from_a_whole_run():
         model.model_charges(0, "charge 1 nan\ncharge 2 1\ndone\n", 2)
 
 
+def test_the_pumps_charges_are_read_apart_from_the_leakage():
+    output = "charge 1 -1.0e-14\npump 1 -0.9e-14\ncharge 2 -1.2e-14\npump 2 -1.1e-14\ndone\n"
+    assert model.model_charges(0, output, 2, "pump") == pytest.approx([-0.9e-14, -1.1e-14], abs=1e-21)
+    assert model.model_charges(0, output, 2) == pytest.approx([-1.0e-14, -1.2e-14], abs=1e-21)
+    with pytest.raises(MeasureError):
+        model.model_charges(0, "charge 1 -1.0e-14\ncharge 2 -1.2e-14\ndone\n", 2, "pump")
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_charge_error_is_the_worst_point_in_either_order(order):
     model_q = [-11.8e-15, 8.3e-15][::order]
@@ -255,3 +263,86 @@ def test_a_written_parameter_file_runs_in_the_model(tmp_path):
     doubled = dict(parameters, Icp_up=np.full(3, 200e-6))
     model.write_parameters(path, doubled, "tt")
     assert model.model_run(tmp_path / "model.vvp", path, 0.55, 100e-12, 4)[-1] > 40e-15
+
+
+# lags
+
+def test_the_fundamental_of_a_delayed_cosine_turns_back_by_its_delay():
+    start, delay = 2e-9, 80e-12
+    time = np.arange(start, start + 4 * PERIOD + 1e-15, 2e-12)
+    angle = 2 * math.pi * model.FREF * (time - start - delay)
+    found = model.phasor(time, 0.55 + 30e-6 * np.cos(angle + 0.4) + 1e3 * (time - start) * 1e-6, start)
+    assert abs(found) == pytest.approx(30e-6, rel=1e-4)
+    assert found / abs(found) == pytest.approx(np.exp(1j * (0.4 - 2 * math.pi * model.FREF * delay)), abs=1e-4)
+
+
+RUN_VCTRL = np.repeat(model.VCTRL_POINTS, 5)
+
+
+def fundamentals(lags_up, lags_dn):
+    """Fundamentals of one side alone at five runs for each vctrl point, and of both with lags linear in vctrl."""
+    rng = np.random.default_rng(7)
+    up = 1e-3 * (rng.normal(size=15) + 1j * rng.normal(size=15))
+    dn = 1e-3 * (rng.normal(size=15) + 1j * rng.normal(size=15))
+    omega = 2 * math.pi * model.FREF
+    lag_up = np.interp(RUN_VCTRL, model.VCTRL_POINTS, lags_up)
+    lag_dn = np.interp(RUN_VCTRL, model.VCTRL_POINTS, lags_dn)
+    return up, dn, up * np.exp(-1j * omega * lag_up) + dn * np.exp(-1j * omega * lag_dn)
+
+
+@pytest.mark.parametrize("lags", [
+    ((77e-12, 77e-12, 77e-12), (55e-12, 55e-12, 55e-12)),
+    ((55e-12, 55e-12, 55e-12), (77e-12, 77e-12, 77e-12)),
+    ((61e-12, 66e-12, 71e-12), (59e-12, 56.5e-12, 54e-12)),
+    ((-10e-12, -10e-12, -10e-12), (30e-12, 40e-12, 50e-12)),
+])
+def test_known_lags_are_recovered_in_either_order(lags):
+    up, dn, measured = fundamentals(*lags)
+    found_up, found_dn = model.fit_lags(up, dn, measured, RUN_VCTRL)
+    assert found_up == pytest.approx(lags[0], abs=0.01e-12)
+    assert found_dn == pytest.approx(lags[1], abs=0.01e-12)
+
+
+def test_a_side_twice_as_strong_does_not_fit_the_same_lags():
+    up, dn, measured = fundamentals((77e-12,) * 3, (55e-12,) * 3)
+    found_up, found_dn = model.fit_lags(2 * up, dn, measured, RUN_VCTRL)
+    assert max(np.max(np.abs(found_up - 77e-12)), np.max(np.abs(found_dn - 55e-12))) > 5e-12
+
+
+def test_lags_need_both_sides_matching_runs_and_two_vctrl_points():
+    up, dn, measured = fundamentals((77e-12,) * 3, (55e-12,) * 3)
+    with pytest.raises(MeasureError):
+        model.fit_lags(np.zeros(15), dn, measured, RUN_VCTRL)
+    with pytest.raises(MeasureError):
+        model.fit_lags(up, dn, measured[:-1], RUN_VCTRL)
+    with pytest.raises(MeasureError):
+        model.fit_lags(up, dn, measured, np.full(15, 0.55))
+    with pytest.raises(MeasureError):
+        model.fit_lags([], [], [], [])
+
+
+def test_one_side_takes_out_only_the_other_sides_current_and_charge():
+    parameters = {"Icp_up": np.full(3, 101e-6), "Icp_dn": np.full(3, 99e-6), "q_up": [1e-15] * 9, "q_dn": [2e-15] * 9,
+                  "tau_up_on": 200e-12}
+    alone = model.one_side(parameters, "up")
+    assert list(alone["Icp_up"]) == [101e-6] * 3 and list(alone["q_up"]) == [1e-15] * 9
+    assert list(alone["Icp_dn"]) == [0] * 3 and list(alone["q_dn"]) == [0] * 9
+    assert alone["tau_up_on"] == 200e-12
+    assert list(model.one_side(parameters, "dn")["Icp_up"]) == [0] * 3
+
+
+def test_a_lag_in_the_model_turns_a_sides_fundamental_by_its_lag(tmp_path):
+    # the premise of the lags' fit, on the model itself: the up side alone, 100 ps ahead, with and without 60 ps of lag
+    parameters = {"vdda": 1.2, "R": 8e3, "C1": 80e-12, "C2": 5e-12, "Cvco": 200e-15, "tau_up_on": 200e-12,
+                  "tau_up_off": 200e-12, "tau_dn_on": 200e-12, "tau_dn_off": 200e-12,
+                  "vctrl_points": model.VCTRL_POINTS, "Icp_up": np.full(3, 100e-6), "Icp_dn": np.zeros(3),
+                  "up_widths": [330e-12, 630e-12], "dn_widths": [330e-12, 630e-12],
+                  "q_up": [-1e-15] * 6, "q_dn": [0.0] * 6}
+    program = model.compile_model(tmp_path)
+    found = []
+    for lag in (0.0, 60e-12):
+        path = tmp_path / f"lag_{lag * 1e12:.0f}.params"
+        model.write_parameters(path, dict(parameters, lag_up=[lag] * 3), "tt")
+        found.append(model.model_fundamental(program, path, 0.55, 100e-12, tmp_path))
+    assert abs(found[0]) > 1e-3
+    assert found[1] / found[0] == pytest.approx(np.exp(-2j * math.pi * model.FREF * 60e-12), abs=2e-3)
