@@ -365,6 +365,39 @@ Sink mirror fault held by its headroom
    (``signoff sim`` of the model bench in a patched copy of commit c652774, tt and ss_cold). The fault's
    entry therefore expects model_agreement to fail.
 
+Ripple shape at the null
+   The model's fundamental at the null read 0.6 to 0.75 of the ripple bench's at tt and 2.5 to 5 times it at
+   ss_cold (commit c5ebf7e). At the null each side's pulse carries about 33 fC and the two cancel, so the
+   fundamental that is left depends on how far apart in time the two currents sit, about 2 uV per ps at tt.
+   The model placed each side's current between the crossings of its cascode gates and put the rest of its
+   charge on C2 at turn-off. On the drawn core the current reaches vctrl 60 to 115 ps after the gates cross,
+   and the up side's up to 30 ps later than the down side's. Timed by the gates, the model's up pulse
+   started too early against the down pulse, and the fit, which sees only net charge, made up for it with
+   turn-off charges, so the two sides balanced in charge but not in time. The filter's R and C (within 2%
+   of an AC run of the core at fref), the window and detrending (the ripple bench's own),
+   the null (0.1 to 1.7 ps from the ripple bench's) and the charges against width were not the cause (hand
+   analysis of the model bench's runs at commit 52dc8be). Each side's current now follows its gates by a
+   lag, a table against vctrl, and the model bench fits the lags to the fundamental of vctrl in its fifteen
+   fit runs. The model now agrees with the ripple bench within 3 dB at twelve of fifteen points, and at
+   ss_hot within 2.9 dB low and 3.7 dB high of hand runs at a tighter tolerance (``signoff sim`` of both
+   benches at every corner, commit 718bfa4, and the hand runs in the real-number model's document, Against
+   the transistors).
+
+Lags as a line in vctrl
+   Each side's lag is fitted as a straight line in vctrl over all fifteen fit runs. One pair of lags for all
+   vctrl points read 6.0 uV at ss_hot 0.4 V against 17.4 uV on the transistors, because the down side's lag
+   grows towards 0.4 V there, where the sink has the least headroom. Lags fitted at each point from its own
+   five runs put ss_hot 0.55 V at 1.4 uV against 5.8 uV, because there the two sides cancel within a
+   picosecond or two of lag difference, and five runs don't pin it that closely (hand runs of the bench's
+   fit on the fit runs of commit 52dc8be).
+
+Leakage on one side of the agreement
+   The model testbench's charge per cycle included the preset paths' leakage, which the core runs' ammeter
+   does not see. At ff_hot the leakage reaches -31 nA at 0.7 V, 0.2 fC a cycle, and the bench read
+   ``fit_residual_fc`` 0.243 and ``charge_error_pct`` 2.73% there (commit 52dc8be). The bench now compares the
+   pump's charge alone, and reads 0.066 fC and 1.36% (commit 718bfa4). The model's null search still counts
+   the leakage, because at lock the loop nulls both.
+
 Benches and simulator
 ---------------------
 
@@ -416,6 +449,15 @@ Slope figure from integration error (attempt 3 on charge_slope)
    on the pump before this one (the identical phase splitters, the diode off levels) had been chasing
    part of a numerical error.
 
+
+Fundamental of the ripple bench at reltol 1e-4
+   At the configuration's reltol the ripple bench's charge per cycle is off by 0.01 to 0.3 fC, so its null is
+   off by up to 3.3 ps and its fundamental by up to 7 uV. At ss_cold 0.4 V it read 28.1 uV at 28.4 ps, where
+   runs at reltol 1e-5 with a 10 ps step cap read 21.2 uV at 25.1 ps, and at ss_hot 0.55 V 10.7 uV, where
+   reltol 1e-6 read 5.8 uV (hand runs at commit 52dc8be). Within one run, the fundamental of vctrl and that of
+   the filter's response to the ammeter's current differ by 2 to 7 uV as well. The ripple row reads the peak
+   to peak and keeps its margin, but a fundamental of 5 to 20 uV is known only to a few uV. The model bench
+   fits its lags to the fundamental of vctrl, as the ripple bench reads it, not to the ammeter's current.
 
 Stop conditions that stay armed
    In ngspice a ``stop when`` condition stays set after it fires, so a run resumed after a stop stopped

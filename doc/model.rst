@@ -16,12 +16,19 @@ keeps its full range of one period either way. The reset delays depend on how fa
 (dn's rise less up's), because on the transistors the lagging pulse is about 15 ps longer when both arrive
 together than when they are 50 ps or more apart. While pfd_en is low both flip-flops are held clear.
 
-Each pump side steers its current into vctrl from ``tau_on`` after its detector output rises until
-``tau_off`` after it falls. The current is ``Icp_up`` or ``Icp_dn`` at the present vctrl, and the down
-side's current is taken out of vctrl. At turn-off each side also leaves a charge ``q_up`` or ``q_dn`` that
-depends on its pulse width. It stands for all that a rectangular pulse of Icp leaves out, such as the
-cascode gates' coupling and incomplete steering of short pulses, and it lands on C2 at once. With bias_en or
-buf_en low the pump delivers nothing.
+Each pump side's cascode gates cross ``tau_on`` after its detector output rises and ``tau_off`` after it
+falls, and its current reaches vctrl a lag later (``lag_up`` or ``lag_dn``, taken at the vctrl of each
+detector edge). The current is ``Icp_up`` or ``Icp_dn`` at the present vctrl, and the down side's current is
+taken out of vctrl. At turn-off each side also leaves a charge ``q_up`` or ``q_dn`` that depends on its pulse
+width. It stands for all that a rectangular pulse of Icp leaves out, such as the cascode gates' coupling and
+incomplete steering of short pulses, and it lands on C2 at once. With bias_en or buf_en low the pump
+delivers nothing.
+
+The lag matters for the ripple at lock, not for the charge. At the null the up and down pulses each carry
+about 33 fC and cancel, and the fundamental that is left depends on how far apart in time the two sides'
+currents sit. A shift of 1 ps between them moves the fundamental by about 2 uV at tt, so the two lags must
+be right to a picosecond or two. On the drawn core the current follows the gates by 60 to 115 ps, and the
+up side's by up to 30 ps more than the down side's (see the results below).
 
 The filter is R between vctrl and vc1, C2 and the VCO's ``Cvco`` on vctrl, and C1 on vc1:
 
@@ -118,6 +125,10 @@ beyond the ends.
      - s
      - 120p
      - detector output edge to the cascode gates' crossing
+   * - lag_up, lag_dn
+     - s
+     - 0
+     - cascode gates' crossing to the side's current at vctrl, one value per vctrl point
    * - vctrl_points
      - V
      - 0.4 0.55 0.7
@@ -154,6 +165,7 @@ An example, with the tables cut to two vctrl points and two widths:
    Icp_dn 101.6e-6 102.2e-6
    up_widths 332.5e-12 620e-12
    q_up -0.58e-15 -1.30e-15 -0.47e-15 -1.13e-15   # at 0.4 V, then at 0.7 V
+   lag_up 91.5e-12 92.8e-12
 
 Model bench
 -----------
@@ -167,29 +179,39 @@ schematic blocks at the corner, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLI
 #. An AC run of the whole core at 10 MHz, with 1 A into vctrl, gives R, C1 and C2. C2 is everything on vctrl
    but the VCO's 200 fF.
 #. Core runs of 5 cycles (the last 3 averaged) at -300, -50, 0, +50 and +300 ps of phase error at each vctrl
-   give the detector's delays and reset delays, the steering delays (at 0 ps, from the cascode gates), and
-   the net charge per cycle from the ammeter into the filter. The turn-off charges follow from these net
-   charges once the rectangular part, Icp over the steered time, is taken away. Only the difference of the
-   two sides is measured, so at the shortest widths, which the 0 ps run gives together, the remainder is
-   split evenly between them.
+   give the detector's delays and reset delays, the steering delays (at 0 ps, from the cascode gates), the
+   net charge per cycle from the ammeter into the filter, and the fundamental of vctrl from the start of the
+   averaged cycles to the end of the run. The turn-off charges follow from the net charges once the
+   rectangular part, Icp over the steered time, is taken away. Only the difference of the two sides is
+   measured, so at the shortest widths, which the 0 ps run gives together, the remainder is split evenly
+   between them.
+#. The model runs the same fifteen fit runs twice more, once with the down side's current and charge taken
+   out and once with the up side's, and its fundamental of vctrl is read in the same window and turned back
+   by the 25 ps by which the model's clocks lead the core's. The filter is linear, so a lag d turns a side's
+   fundamental by exp(-j 2 pi fref d), and the sum of the two turned sides must match the core's
+   fundamental. Each side's lag is a straight line in vctrl, fitted by least squares to all fifteen runs.
+   The lags do not change the charges, so the turn-off charges stand as fitted.
 #. The model searches its own null phase error at each vctrl (net charge into the filter per cycle below
-   1e-4 fC), runs 100 cycles there from both filter nodes at that vctrl, and reads the ripple over the
-   ripple bench's window: the peak to peak after a straight line is taken away, and the amplitude V of the
-   fundamental at fref, fitted together with an offset and a line. The two halves of the window must give
-   the same fundamental within 1%. The spur is 20 log10(Kvco V / (2 fref)), and ``spur_dbc`` is the worst of
-   the three vctrl points.
+   1e-4 fC, the preset paths' leakage included, as the loop nulls both at lock), runs 100 cycles there from
+   both filter nodes at that vctrl, and reads the ripple over the ripple bench's window: the peak to peak
+   after a straight line is taken away, and the amplitude V of the fundamental at fref, fitted together with
+   an offset and a line. The two halves of the window must give the same fundamental within 1%. The spur is
+   20 log10(Kvco V / (2 fref)), and ``spur_dbc`` is the worst of the three vctrl points.
 #. Core runs at -100 and +100 ps, which the fit did not use, are compared with the model at the same points.
-   ``charge_error_pct`` is the worst difference in net charge per cycle, in percent of the transistors'.
+   ``charge_error_pct`` is the worst difference in net charge per cycle, in percent of the transistors'. The
+   model's charge here is the pump's alone, because the core runs' ammeter does not see the preset paths'
+   leakage either.
 
-The bench also prints the fitted values, each vctrl point's null, ripple, fundamental and spur, the checked
-charges of both, ``fit_residual_fc`` (the model against its own fit runs) and its own CPU minutes.
+The bench also prints the fitted values with each vctrl point's lags, null, ripple, fundamental and spur,
+the checked charges of both, ``fit_residual_fc`` (the model's pump charge against its own fit runs) and its
+own CPU minutes.
 
 Results
 -------
 
-``signoff sim signoff/spacp.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` at commit c652774
-gave the figures below. The model's ripple is read at its own null, which lies 0 to 27 ps from zero phase
-error, close to the ripple bench's null on the transistors (16 to 18 ps at tt, 25 to 28 ps at ss_cold).
+``signoff sim signoff/spacp.toml model ripple --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` at commit
+718bfa4 gave the figures below. The model's ripple is read at its own null. The lags are given at 0.4 and
+0.7 V, up side first.
 
 .. list-table::
    :header-rows: 1
@@ -198,78 +220,162 @@ error, close to the ripple bench's null on the transistors (16 to 18 ps at tt, 2
      - Spur, worst vctrl
      - Fundamental at 0.4, 0.55, 0.7 V
      - Ripple peak to peak
+     - Lags, up and down
      - Agreement at +-100 ps
    * - tt
-     - -89.8 dBc (0.55 V)
-     - 17.6, 20.2, 16.2 uV
-     - 172 to 204 uV
-     - 0.74%
+     - -86.3 dBc (0.7 V)
+     - 20.3, 22.2, 30.4 uV
+     - 374 to 448 uV
+     - 91.5 to 92.8, 72.1 to 68.9 ps
+     - 0.75%
    * - ss_cold
-     - -78.0 dBc (0.4 V)
-     - 78.7, 76.6, 69.7 uV
-     - 484 to 549 uV
-     - 2.10%
+     - -89.8 dBc (0.4 V)
+     - 20.3, 19.5, 14.0 uV
+     - 108 to 158 uV
+     - 87.3 to 83.2, 63.8 to 60.8 ps
+     - 2.11%
    * - ss_hot
-     - -87.1 dBc (0.7 V)
-     - 17.5, 25.5, 27.7 uV
-     - 146 to 240 uV
-     - 3.29%
+     - -93.1 dBc (0.4 V)
+     - 13.8, 4.5, 13.1 uV
+     - 39 to 132 uV
+     - 72.9 to 81.3, 71.3 to 63.9 ps
+     - 2.81%
    * - ff_cold
-     - -91.8 dBc (0.55 V)
-     - 14.2, 16.1, 15.4 uV
-     - 215 to 226 uV
-     - 1.45%
+     - -84.7 dBc (0.7 V)
+     - 30.3, 32.3, 36.6 uV
+     - 768 to 852 uV
+     - 108.3 to 114.0, 82.5 to 84.0 ps
+     - 1.42%
    * - ff_hot
-     - -87.6 dBc (0.4 V)
-     - 26.2, 19.4, 22.5 uV
-     - 282 to 330 uV
-     - 2.73%
+     - -81.3 dBc (0.7 V)
+     - 40.5, 43.9, 53.9 uV
+     - 520 to 715 uV
+     - 78.5 to 79.8, 69.2 to 59.5 ps
+     - 1.36%
 
 Against the transistors
 -----------------------
 
-The ripple bench prints the fundamental of its own 100-cycle transistor run at the null (``fundamental_uv``),
-over the same window. ``signoff sim signoff/spacp.toml ripple --corner tt`` and ``--corner ss_cold`` at
-commit c5ebf7e, whose ripple bench is the one of this commit, gave:
+The ripple bench prints the fundamental of its own 100-cycle transistor run at its null (``fundamental_uv``),
+over the same window as the model's. The same run of both benches gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, vctrl
-     - Transistors' fundamental
-     - Model's fundamental
-     - Spur, transistors and model
+     - Transistors' fundamental and null
+     - Model's fundamental and null
+     - Model against transistors
    * - tt, 0.4 V
-     - 24.2 uV
-     - 17.6 uV
-     - -88.3 and -91.0 dBc
+     - 24.1 uV at 15.9 ps
+     - 20.3 uV at 16.7 ps
+     - -1.5 dB
    * - tt, 0.55 V
-     - 27.3 uV
-     - 20.2 uV
-     - -87.2 and -89.8 dBc
+     - 27.3 uV at 17.8 ps
+     - 22.2 uV at 18.6 ps
+     - -1.8 dB
    * - tt, 0.7 V
-     - 29.5 uV
-     - 16.2 uV
-     - -86.5 and -91.7 dBc
+     - 29.5 uV at 16.0 ps
+     - 30.4 uV at 17.2 ps
+     - +0.3 dB
    * - ss_cold, 0.4 V
-     - 28.1 uV
-     - 78.7 uV
-     - -87.0 and -78.0 dBc
+     - 28.1 uV at 28.4 ps
+     - 20.3 uV at 27.1 ps
+     - -2.8 dB
    * - ss_cold, 0.55 V
-     - 17.8 uV
-     - 76.6 uV
-     - -90.9 and -78.2 dBc
+     - 17.8 uV at 27.8 ps
+     - 19.5 uV at 27.2 ps
+     - +0.8 dB
    * - ss_cold, 0.7 V
-     - 13.5 uV
-     - 69.7 uV
-     - -93.3 and -79.0 dBc
+     - 13.5 uV at 25.4 ps
+     - 14.0 uV at 25.6 ps
+     - +0.3 dB
+   * - ss_hot, 0.4 V
+     - 22.2 uV at 6.8 ps
+     - 13.8 uV at 6.3 ps
+     - -4.1 dB
+   * - ss_hot, 0.55 V
+     - 10.7 uV at 12.1 ps
+     - 4.5 uV at 11.5 ps
+     - -7.4 dB
+   * - ss_hot, 0.7 V
+     - 7.2 uV at 14.1 ps
+     - 13.1 uV at 14.2 ps
+     - +5.2 dB
+   * - ff_cold, 0.4 V
+     - 32.6 uV at 20.0 ps
+     - 30.3 uV at 21.3 ps
+     - -0.6 dB
+   * - ff_cold, 0.55 V
+     - 34.5 uV at 21.0 ps
+     - 32.3 uV at 22.7 ps
+     - -0.6 dB
+   * - ff_cold, 0.7 V
+     - 36.7 uV at 21.3 ps
+     - 36.5 uV at 22.7 ps
+     - -0.0 dB
+   * - ff_hot, 0.4 V
+     - 41.3 uV at 0.0 ps
+     - 40.5 uV at -0.4 ps
+     - -0.2 dB
+   * - ff_hot, 0.55 V
+     - 48.9 uV at 3.4 ps
+     - 43.9 uV at 3.9 ps
+     - -0.9 dB
+   * - ff_hot, 0.7 V
+     - 52.9 uV at 2.7 ps
+     - 53.9 uV at 5.7 ps
+     - +0.2 dB
 
-The model is 3 to 5 dB low at tt and 9 to 14 dB high at ss_cold. At the null the fundamental is what is
-left when the up and down pulses, each worth about 1.1 mV of fundamental on their own, nearly cancel, so
-the model's error shows in full there. In the fit runs at 0 and +-50 ps, the fundamental of the model's
-current differs from that of the transistors' current by the equivalent of 30 to 70 uV on vctrl (a hand
-analysis of the runs' ammeter currents at tt and ss_cold), and that is the size of error to expect at the
-null. Against the specification's -55 dBc (1.1 mV) and the stretch row's -65 dBc (350 uV) it is
-small, so both rows are judged with margin. The transistors' peak to peak at the null (0.62 to 0.69 mV at
-tt, 0.85 to 0.93 mV at ss_cold) is three to four times the model's, because the cascode gates' coupling
-spikes are lumped into one charge at each turn-off.
+Twelve of the fifteen points agree within 3 dB. At ss_hot the model reads 4.1 dB low, 7.4 dB low and 5.2 dB
+high. There the two sides nearly cancel, and the ripple bench's own figure is not settled at the
+configuration's reltol of 1e-4. Hand runs of the core at reltol 1e-5 with a 10 ps step cap (a secant search
+for the null on 30-cycle runs, the fundamental over their last 10 cycles, at the circuit of commit 52dc8be)
+gave these figures, and at ss_hot 0.55 V a run at reltol 1e-6 with a 5 ps cap gave 5.8 uV at 10.9 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vctrl
+     - Ripple bench, reltol 1e-4
+     - Hand runs, reltol 1e-5
+     - Model
+   * - tt, 0.55 V
+     - 27.3 uV at 17.8 ps
+     - 25.5 uV at 17.7 ps
+     - 22.2 uV (-1.2 dB)
+   * - ss_cold, 0.4 V
+     - 28.1 uV at 28.4 ps
+     - 21.2 uV at 25.1 ps
+     - 20.3 uV (-0.4 dB)
+   * - ss_hot, 0.4 V
+     - 22.2 uV at 6.8 ps
+     - 17.4 uV at 6.1 ps
+     - 13.8 uV (-2.0 dB)
+   * - ss_hot, 0.55 V
+     - 10.7 uV at 12.1 ps
+     - 6.3 uV at 10.9 ps
+     - 4.5 uV (-2.9 dB)
+   * - ss_hot, 0.7 V
+     - 7.2 uV at 14.1 ps
+     - 8.6 uV at 13.0 ps
+     - 13.1 uV (+3.7 dB)
+
+At reltol 1e-4 each cycle's charge is off by 0.01 to 0.3 fC, which moves the null by up to 3.3 ps, and the
+fundamental moves by 2 to 4 uV per ps there. The same settings limit the model, whose fit runs run at the
+configuration's reltol too, so a figure of 5 to 20 uV is known to a few uV from either side. All of these
+lie 26 dB or more under the specification's -55 dBc (1.1 mV) and 16 dB or more under the stretch row's
+-65 dBc (350 uV).
+
+The model does not draw the cascode gates' and drivers' coupling, which moves 1 to 2 fC into vctrl and
+back within about 100 ps at every edge and sets most of the transistors' peak to peak (0.39 to 0.97 mV).
+The lags take up its share of the fundamental at the fit runs, but the model's peak to peak is not the
+transistors' (0.04 to 0.85 mV). Read only the fundamental from the model.
+
+The fit runs hold what the model needs. In a hand analysis of the fit runs of commit 52dc8be, the
+fundamental of the transistors' vctrl at 0 and +50 ps, interpolated to the ripple bench's null, matched the
+ripple bench's to 0.1 uV at tt 0.55 V, 3.3 uV at ss_cold 0.55 V and 1.4 uV at ss_hot. With the lags, the
+model's fundamentals at the fit runs of commit 718bfa4 differ from the transistors' by 2 to 31 uV at 0 and
++50 ps, 4 to 55 uV at -50 ps, and 3 to 166 uV at +-300 ps, where they are 1.4 to 2.2 mV. At +-300 ps the
+model reads 2 to 9% high, because about 5% of the transistors' charge there flows in the few nanoseconds
+after the pulse, where the model has none.

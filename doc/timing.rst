@@ -153,9 +153,10 @@ Model bench
 
 The model bench spends almost all of its time in 21 core runs, seven phase errors at each of the three
 vctrl points, on the merged extraction. Each runs 5 cycles and averages the last 3, with the time step
-capped at 200 ps instead of the deck's 50 ps. The DC and AC block runs take a few seconds and the model
-runs in Icarus about 15 s in all. The bench prints its own CPU minutes (``cpu_minutes``, ngspice and
-Icarus included, signoff's own work not).
+capped at 200 ps instead of the deck's 50 ps. The DC and AC block runs take a few seconds. The model runs
+in Icarus take about 24 s in all, 30 of them the fit runs with one side alone for the lags (the bench on the
+core runs of commit 52dc8be, with ngspice left out). The bench prints its own CPU minutes (``cpu_minutes``,
+ngspice and Icarus included, signoff's own work not).
 
 These settings were checked at tt against the same bench with runs of 8 cycles, the last 4 averaged, and
 the 50 ps cap (a hand run of the bench's functions at commit c5ebf7e). The spur moved from -89.83 to
@@ -163,7 +164,9 @@ the 50 ps cap (a hand run of the bench's functions at commit c5ebf7e). The spur 
 minutes instead of 4.0. An earlier run of the bench with the 50 ps cap alone read -90.04 dBc and 0.64%,
 in 5.2 CPU minutes by ``/usr/bin/time``.
 
-Two runs at every corner with ``-j 2``, beside the other workers' simulations, gave these CPU minutes. The
+Runs at every corner with ``-j 2``, beside the other workers' simulations, gave these CPU minutes. At
+718bfa4 the model bench ran beside the ripple bench's runs. The planted sink mirror fault's run at ss_cold
+took 4.51 minutes at the same commit. The
 same runs differ by up to a quarter from one to the other with the load on the machine.
 
 .. list-table::
@@ -172,21 +175,27 @@ same runs differ by up to a quarter from one to the other with the load on the m
    * - Corner
      - Commit c5ebf7e
      - Commit c652774
+     - Commit 718bfa4
    * - tt
      - 3.96
      - 5.01
+     - 4.25
    * - ss_cold
      - 3.94
      - 5.03
+     - 4.56
    * - ss_hot
      - 4.28
      - 3.56
+     - 4.49
    * - ff_cold
      - 4.72
      - 4.47
+     - 5.14
    * - ff_hot
      - 4.12
      - 4.67
+     - 4.89
 
 The bench runs at five corners, and again at five under the planted sink mirror fault, after that fault's
 ``make layout extracted`` of about a minute, so it adds about 45 CPU minutes to a whole run, 6 minutes on
