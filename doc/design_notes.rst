@@ -363,7 +363,8 @@ Sink mirror fault held by its headroom
    limit, while the model missed the transistors at +-100 ps by 3.5% at tt and 13.0% at ss_cold, because the
    faulted core's charge per cycle was still moving by 1 to 4 fC a cycle where the model had settled
    (``signoff sim`` of the model bench in a patched copy of commit c652774, tt and ss_cold). The fault's
-   entry therefore expects model_agreement to fail.
+   entry therefore expects model_agreement to fail. With the lags, the patched copy of commit 718bfa4 read
+   12.96% and -55.97 dBc at ss_cold.
 
 Ripple shape at the null
    The model's fundamental at the null read 0.6 to 0.75 of the ripple bench's at tt and 2.5 to 5 times it at
