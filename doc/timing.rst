@@ -242,6 +242,59 @@ time constant of about 0.6 us before a 100-cycle window and its hold fit (+40.7 
 at 3.0 us, +31.7 ps at 3.8 us). That tail is the loop's own, so it takes as long at any tolerance, and
 only its cost per cycle can change.
 
+The five corners together (``signoff sim signoff/spacp.toml lock --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``, commit 9653b6f), three at a time beside other workers' runs,
+took 63 minutes from start to end and 160 minutes of one core. Every corner locked, with the figures of
+the runs above where they overlap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tight part from
+     - Stopped at
+     - Lock shown at
+     - Phase offset
+     - vctrl error
+     - Minutes
+   * - tt
+     - 1.90 us
+     - 3.63 us
+     - 3.37 us
+     - +19.1 ps
+     - -0.07 mV
+     - 33.7
+   * - ss_cold
+     - 2.40 us
+     - 3.93 us
+     - 3.68 us
+     - +32.5 ps
+     - +0.08 mV
+     - 33.6
+   * - ss_hot
+     - 2.30 us
+     - 3.84 us
+     - 3.58 us
+     - +17.7 ps
+     - +0.08 mV
+     - 30.2
+   * - ff_cold
+     - 2.00 us
+     - 3.34 us
+     - 3.09 us
+     - +23.2 ps
+     - -0.04 mV
+     - 32.3
+   * - ff_hot
+     - 1.90 us
+     - 3.37 us
+     - 3.11 us
+     - +6.4 ps
+     - -0.05 mV
+     - 29.6
+
+The active power at tt read 0.702 mW, against 0.703 mW at reltol 1e-3 throughout.
+
 A profile of the first 1.2 us at tt (``rusage all``, an earlier design) put 735 of 804 s in device
 evaluation, at 4.0 Newton iterations a point. The sequencer holds 434 of the macro's 664 transistors
 (352 in its eleven kit flip-flops), so it costs about 60% of every lock run although its clock is gated
