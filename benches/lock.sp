@@ -54,6 +54,7 @@ cready ready 0 5f
 
 .control
 save v(ref) v(fb) v(vctrl) v(ready) v(ibias) i(vdda) i(vddd) i(vbias_pin)
+* full precision for the times that the deck writes to files
 set numdgt=12
 
 * coarse part
