@@ -527,3 +527,11 @@ Lock at a false equilibrium
    null by chance, after it had wandered from -15 to +20 ps between 1.8 and 3.8 us. At ss_cold the
    window that met the lock criterion still held the end of the loop's settling: the offset fell from
    +32.7 ps at 3.5 us to +31.7 ps at 3.8 us, and its decay extrapolates to about 30 ps.
+
+Two layout builds at once
+   The project's CI run of commit a2f49a9 failed in its faults phase: two planted faults each rebuild
+   the layout in their own copy at the same time, and one build stopped in the kit's PCell library
+   with "No such file or directory: '/tmp/via_stack_code_pre.py'". The library writes each
+   preprocessed module under a fixed name in the temporary folder, loads it and removes it, so two
+   klayout runs at once race on one file. Each klayout run of the layout script now has a temporary
+   folder of its own; two builds from empty PCell caches, started together, both ended with exit 0.

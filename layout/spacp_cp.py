@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -184,9 +185,14 @@ def pcell(made, cache, device, params):
     key = device + "_" + "_".join(f"{name}{value}" for name, value in sorted(params.items())).replace(".", "p")
     path = cache / f"{key}.gds"
     if not path.exists():
-        environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
-                           PCELL_NAME=key, PCELL_SPEC=json.dumps([device, params]), PCELL_OUT=str(path))
-        subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout/pcell.py")], env=environment, check=True)
+        # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+        # folder and removes them after loading, so two builds at once (two faults, say) would race
+        # on one file: each klayout run gets a folder of its own.
+        with tempfile.TemporaryDirectory(prefix="pcell") as private:
+            environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout",
+                               PCELL_NAME=key, PCELL_SPEC=json.dumps([device, params]), PCELL_OUT=str(path),
+                               TMPDIR=private)
+            subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout/pcell.py")], env=environment, check=True)
     if key not in made:
         made[key] = [one for one in gdstk.read_gds(str(path)).cells if one.name == key][0]
     return made[key]

@@ -11,8 +11,10 @@ make demo    # the whole macro wakes from power-down and locks a bench VCO at tt
 make test    # builds everything from source, runs the unit tests and the whole sign-off
 ```
 
-Both commands install the Python packages they need (requirements.txt) on a fresh machine. They use ngspice,
-Yosys, Icarus Verilog, KLayout (the kit's PCells and DRC), Magic and Netgen (extraction and LVS) and the IHP
+Both commands install the Python packages they need (requirements.txt) on a fresh machine. `make demo`
+builds the drawn core and its extraction first, and took 34.4 minutes in a fresh clone with an empty HOME
+(commit c9cc919, one core). They use ngspice, Yosys, Icarus Verilog, KLayout (the kit's PCells and DRC),
+Magic and Netgen (extraction and LVS), OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP
 SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not
 contain. `make test` signs off two configurations: `signoff/spacp_cp.toml` (the drawn pump core, kind analog)
 and `signoff/spacp.toml` (the whole macro, kind models, with the drawn core simulated from its extraction). The last line that `signoff run` prints is its verdict, and only
@@ -31,6 +33,13 @@ same time and their gate charge returns to the bias nets instead of moving them.
 The detector's flip-flops hold a pulse until the reset, so it detects frequency over a full period either
 way. The reset overlap is 254 to 494 ps over the corners, long enough for both sides to steer fully near
 zero phase error.
+
+The reference spur is read from a real-number SystemVerilog model of the detector, pump and filter
+(`model/spacp_model.sv`, described in `doc/model.rst`). At each corner the model bench fits it from short
+runs of the extracted core (pump currents and leakage against vctrl, the filter's R and C, steering delays,
+the lag of each side's current and a charge per edge against pulse width), lets the model find its own null
+and settle, and takes the spur from the ripple's fundamental. Transistor runs at +-100 ps of phase error,
+which the fit never sees, check the model on net charge per cycle.
 
 The sequencer (`rtl/spacp_seq.sv`) wakes the macro in the order bias, buffer, preset and
 release, at the 2nd, 6th and 8th rising ref edge after pd falls and on the falling edge of the 48th, and
