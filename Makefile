@@ -53,8 +53,13 @@ build/extracted/spacp_cp_merged.spice: build/extracted/spacp_cp.spice layout/mer
 
 layout-plot: doc/spacp_cp_layout.png
 
-doc/spacp_cp_layout.png: build/layout/spacp_cp.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+# LAYOUT_RUN names the run whose GDS is drawn, printed as the plot's title
+LAYOUT_GDS ?= build/layout/spacp_cp.gds
+LAYOUT_RUN ?= make layout-plot in this tree
+doc/spacp_cp_layout.png: $(LAYOUT_GDS) layout/plot.py tools/titled_png.py
+	mkdir -p build/layout
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=build/layout/spacp_cp_untitled.png
+	$(PYTHON) tools/titled_png.py build/layout/spacp_cp_untitled.png $@ --title "spacp_cp as drawn, $(LAYOUT_RUN)"
 
 # the main job: the whole macro wakes and locks at tt
 demo: setup seq extracted

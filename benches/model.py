@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,9 @@ VCTRL_POINTS = (0.4, 0.55, 0.7)
 # Runs at these phase errors give the model's parameters, and the model must then predict the checked ones.
 FIT_PHASES = (-300e-12, -50e-12, 0.0, 50e-12, 300e-12)
 CHECK_PHASES = (-100e-12, 100e-12)
+# Core runs that run at once, each in its own ngspice of one thread. A planted fault reruns this bench two
+# corners at a time, so one run at a time would leave most of the cores idle for the faults' whole phase.
+CORE_JOBS = 4
 CYCLES = 5
 AVERAGED = 3
 # the core runs' time step is capped here instead of at 50 ps (see the run times)
@@ -536,11 +540,13 @@ def main():
 
         blocks = block_parameters(folder, vdda, vddd)
         filter_found = filter_parameters(folder, vdda, vddd)
-        fits, checks = {}, {}
-        for vctrl in VCTRL_POINTS:
-            fits[vctrl] = {phase: core_point(folder, vdda, vddd, vctrl, phase, gates if phase == 0 else None)
-                           for phase in FIT_PHASES}
-            checks[vctrl] = {phase: core_point(folder, vdda, vddd, vctrl, phase) for phase in CHECK_PHASES}
+        with ThreadPoolExecutor(CORE_JOBS) as pool:
+            fits = {vctrl: {phase: pool.submit(core_point, folder, vdda, vddd, vctrl, phase, gates if phase == 0 else None)
+                            for phase in FIT_PHASES} for vctrl in VCTRL_POINTS}
+            checks = {vctrl: {phase: pool.submit(core_point, folder, vdda, vddd, vctrl, phase) for phase in CHECK_PHASES}
+                      for vctrl in VCTRL_POINTS}
+            fits = {vctrl: {phase: run.result() for phase, run in runs.items()} for vctrl, runs in fits.items()}
+            checks = {vctrl: {phase: run.result() for phase, run in runs.items()} for vctrl, runs in checks.items()}
         parameters = fit(vdda, blocks, filter_found, fits)
         parameters["lag_up"], parameters["lag_dn"] = lags_from_fits(program, parameters, fits, folder, corner)
         parameter_file = folder / "spacp_model.params"

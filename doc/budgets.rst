@@ -50,5 +50,8 @@ Noise duty
 At lock both sides steer into vctrl only during the reset overlap, and the rest of each cycle their
 currents run into dump. The pump's output noise therefore reaches the filter for the overlap's share of
 each 6.4 ns reference period, 4.0% at ff_hot (254 ps) to 7.7% at ss_cold (494 ps), where the plan assumed
-2 to 4%. The noise that reaches the loop scales with that duty. An estimate of the pump's output noise from
-``.noise``, scaled by this duty, belongs in the datasheet and is not made yet.
+2 to 4%. The noise that reaches the loop scales with that duty. The datasheet's noise estimate scales the
+pump's output noise from ``.noise`` by the overlap that the range bench reads at lock-like conditions (the
+down pulse with fb 1 ns late, 248 ps at ff_hot to 480 ps at ss_cold, 3.9 to 7.5%), and puts the in-band
+phase noise that it gives at -100.9 to -103.8 dBc/Hz at 10 GHz (``make noise`` at commit cff5841, overlaps
+from the whole CI run of commit 45f94ff).

@@ -158,7 +158,10 @@ drawn core the cases RV12 to RV15.
        before). The lock runs stop once lock has held for 0.25 us (5.5 us is only the cap), the slope
        bench tightens its tolerance only around the pulses of its near-zero runs, and the drawn core is
        simulated with its fingers merged. A 1 ns TMAX saved only 7% of the lock run and was not taken. The
-       whole run of ec0aba7 took 83.2 minutes and 591 CPU minutes (that of eb21f76 77.5 and 558).
+       whole run of ec0aba7 took 83.2 minutes and 591 CPU minutes (that of eb21f76 77.5 and 558). With
+       the model bench, the sequencer's flow and the lock's tight spans, the whole run of 45f94ff took
+       96.5 minutes and 576 CPU minutes, 20 of them in the faults' reruns of the model bench two corners
+       at a time; the model bench now runs its core runs four at a time.
      - ``doc/timing.rst``, from the whole CI run.
    * - RV5
      - A deliberate 1.6% narrowing of the NMOS reference copy kept the worst point of each mismatch sample at
@@ -225,7 +228,8 @@ drawn core the cases RV12 to RV15.
        its bench simulates was not built.
      - serious
      - ``demo`` depends on ``extracted``, which builds the layout, the extraction and the merge.
-     - ``make demo`` run to its end in a fresh clone with an empty HOME (README).
+     - ``make demo`` run to its end in a fresh clone with an empty HOME at commit c9cc919: exit 0 after
+       34.4 minutes, locked at tt with a phase offset of +19.1 ps (README).
    * - RV13
      - The lock deck's reltol of 1e-3 moved the charge per cycle by 0.7 to 1.2 fC at ss_cold, not
        monotonically in phase, so the closed loop had false equilibria and the static phase offset rested on
@@ -233,9 +237,11 @@ drawn core the cases RV12 to RV15.
      - serious
      - The lock deck runs at 1e-3 only until lock_post sees the loop near lock. From the next ref edge on,
        each pump pulse runs in a span at a tolerance whose charge error was measured well under 0.1 fC a
-       cycle on fixed-phase runs (``benches/tolerance.py``), and lock_post judges that part alone. The
-       locked phase offset is printed beside the ripple bench's null in the datasheet.
-     - ``lock`` at every corner; the tolerance runs in ``doc/timing.rst``.
+       cycle on fixed-phase runs (``benches/tolerance.py``): trapezoidal steps at reltol 1e-4 and trtol 1,
+       within 0.03 fC a cycle of reltol 1e-6 at ss_cold and tt. lock_post judges that part alone. In the
+       whole run of 45f94ff every corner locked, and each locked offset lay 1.9 (tt) to 5.8 ps (ss_hot)
+       after the ripple bench's null at the lock's vctrl, as the datasheet sets them side by side.
+     - ``lock`` at every corner; the tolerance runs and the cost in ``doc/timing.rst``.
    * - RV14
      - The drawn core's slope near zero misses 10% at ff_cold and ff_hot, where CI holds only tt.
      - minor

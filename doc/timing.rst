@@ -7,12 +7,13 @@ table of each bench's minutes is written by ``tools/run_times.py`` from the run 
 Whole CI run
 ------------
 
-The whole run of commit ec0aba7 (``.ci/run`` in a fresh clone with an empty HOME, nothing else on the
-machine) took 83.2 minutes from start to exit and 591 CPU minutes; the macro's spec check took 79.8 of
-them. The build, the unit tests and the drawn core's own configuration took about 3 minutes. In the
-macro's configuration the lock runs stopped once lock had held (ss_hot and ss_cold after 3.2 us, ff_hot
-and ff_cold after 3.4 us, tt after 5.0 us), the longest after 46.8 minutes. Minutes of one core for each
-bench, from ``tools/run_times.py`` over the run's folders (``build/signoff/spacp/spec``):
+The whole run of commit 45f94ff (``.ci/run`` in a fresh clone with an empty HOME, nothing else on the
+machine, ``/usr/bin/time -v``) took 96.5 minutes from start to exit and 576 CPU minutes, and ended in
+SIGNOFF PASS for both configurations. The build, the unit tests and the drawn core's own configuration
+took about 3 minutes, the macro's spec check 73.2 minutes (4393 s) and its faults 20.3 minutes (1219 s).
+The spec check is bound by the cores: its runs summed 540 minutes of one core, 67.5 minutes on 8 cores,
+while its longest run, a lock run, took 41.2 minutes. Minutes of one core for each bench, from
+``tools/run_times.py`` over the run's folders (``build/signoff/spacp/spec``):
 
 .. list-table::
    :header-rows: 1
@@ -23,57 +24,82 @@ bench, from ``tools/run_times.py`` over the run's folders (``build/signoff/spacp
      - Longest run, minutes
    * - lock
      - 5
-     - 171.5
-     - 46.8
+     - 195.0
+     - 41.2
    * - slope
      - 15
-     - 157.3
-     - 13.5
+     - 111.5
+     - 8.8
    * - ripple
      - 15
-     - 109.8
-     - 10.2
+     - 82.8
+     - 7.4
    * - wake
      - 5
-     - 89.6
-     - 19.1
+     - 67.6
+     - 14.3
+   * - model
+     - 5
+     - 34.0
+     - 7.8
    * - range
      - 5
-     - 21.3
-     - 4.6
+     - 15.4
+     - 3.5
    * - dump_lead
      - 1
-     - 11.3
-     - 11.3
+     - 9.2
+     - 9.2
    * - mismatch
      - 150
-     - 11.0
+     - 8.5
      - 0.1
    * - slope_drawn
      - 1
-     - 10.2
-     - 10.2
+     - 8.0
+     - 8.0
    * - pdown
      - 2
-     - 8.3
-     - 4.4
+     - 6.0
+     - 3.3
+   * - seq_flow
+     - 1
+     - 1.6
+     - 1.6
    * - bufpm
      - 15
-     - 0.6
-     - 0.1
+     - 0.4
+     - 0.0
+   * - seq_bench
+     - 1
+     - 0.4
+     - 0.4
    * - seq_reset
      - 1
      - 0.0
      - 0.0
+   * - all
+     - 222
+     - 540.4
+     -
 
-The run of commit eb21f76, on the same design and benches but for the lock deck's check file, took 77.5
-minutes and 558 CPU minutes; the slope and wake benches took 134 and 73 minutes there against 157 and 90
-here, with the same figures: two whole runs of the same design differed by 5.7 minutes on this machine.
+Of the faults, the buffer compensation fault (``make layout extracted`` on its copy, then bufpm at every
+corner) and the sequencer steps fault (seq_bench) ended within 26 s. The sink mirror fault reran the
+model bench at five corners, two at a time as signoff runs a fault's rows, in 7.1 to 7.3 CPU minutes each
+(34.7 in all), so the phase took 20 minutes on a machine with six cores idle. The model bench now runs
+its core runs four at a time (see Model bench below), which at tt gave the same figures in 2.2 minutes of
+wall time instead of about 7.
 
-The run before, of commit 60894c8, took 89 minutes and 592 CPU minutes with two other workers'
-simulations beside it, its 5.5 us lock runs 53 to 70 minutes each. signoff starts the runs in the order
-of the rows of the locked limits, so the lock runs start first and the other benches share the cores
-that they leave. A 2-core machine can't run the whole sign-off within CI's 120 minutes.
+The run of ec0aba7, before the model, the sequencer's bench and flow and the tight lock spans, took 83.2
+minutes and 591 CPU minutes; that of eb21f76 77.5 minutes and 558 CPU minutes, with the same figures:
+two whole runs of the same design differed by 5.7 minutes on this machine. The project's CI, on its own
+machine, ran commit a2f49a9 into its faults phase in about 62 minutes (3727 s to its failure there, see
+the design notes, "Two layout builds at once"), where this machine took 76 minutes to the same point of
+45f94ff.
+
+signoff starts the runs in the order of the rows of the locked limits, so the lock runs start first and
+the other benches share the cores that they leave. A 2-core machine can't run the whole sign-off within
+CI's 120 minutes.
 
 Sequencer flow
 --------------
@@ -334,7 +360,10 @@ Model bench
 -----------
 
 The model bench spends almost all of its time in 21 core runs, seven phase errors at each of the three
-vctrl points, on the merged extraction. Each runs 5 cycles and averages the last 3, with the time step
+vctrl points, on the merged extraction. It runs four of them at a time, each in an ngspice of one thread
+(``CORE_JOBS``), because a planted fault reruns the bench two corners at a time with most of the cores
+idle; ``signoff sim signoff/spacp.toml model --corner tt`` then printed the figures of the whole run of
+45f94ff digit for digit in 2.2 minutes of wall time and 6.4 CPU minutes. Each runs 5 cycles and averages the last 3, with the time step
 capped at 200 ps instead of the deck's 50 ps. The DC and AC block runs take a few seconds. The model runs
 in Icarus take about 24 s in all, 30 of them the fit runs with one side alone for the lags (the bench on the
 core runs of commit 52dc8be, with ngspice left out). The bench prints its own CPU minutes (``cpu_minutes``,

@@ -30,6 +30,12 @@ def test_a_command_log_stands_alone(tmp_path):
     assert figures(tmp_path) == {"ripple_mv": [0.5]}
 
 
+def test_an_aligned_measure_line_is_read_and_a_windowed_one_is_not(tmp_path):
+    write_log(tmp_path, "ia                  =  -9.217808e-07 from=  5.000000e-07 to=  1.000000e-06\n"
+                        "current_ua          =  1.60225e+00\n")
+    assert figures(tmp_path) == {"current_ua": [1.60225]}
+
+
 def test_a_folder_without_a_log_fails(tmp_path):
     with pytest.raises(MeasureError):
         figures(tmp_path)

@@ -18,9 +18,10 @@ KVCO = 500e6
 FREF = 156.25e6
 ICP = 100e-6
 RATIO = 64
+SLOPE_LIMIT_PCT = 10
 BEGIN = ".. results begin"
 END = ".. results end"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def figures(folder):
@@ -122,9 +123,10 @@ def main_table(spec, drawn, label):
         add("model against transistors, charge at +-100 ps (%)", "5", corner,
             model=f"{value(runs(spec, 'model', corner)[0], 'charge_error_pct'):.2f}")
     for corner in CORNERS:
+        drawn_slope = worst(drawn, 'slope_drawn', corner, 'slope_error_pct')
         add("charge slope, -500 to +500 ps, worst vctrl (%)", "10", corner,
             schematic=f"{worst(spec, 'slope', corner, 'slope_error_pct'):.2f}",
-            extracted=f"{worst(drawn, 'slope_drawn', corner, 'slope_error_pct'):.2f}")
+            extracted=f"{drawn_slope:.2f}" + (" (miss)" if drawn_slope > SLOPE_LIMIT_PCT else ""))
     for corner in CORNERS:
         add("buffer phase margin, least vctrl (deg)", "55", corner,
             extracted=f"{worst(spec, 'bufpm', corner, 'pm_deg', min):.1f}")
@@ -132,7 +134,9 @@ def main_table(spec, drawn, label):
         folder = runs(spec, "lock", corner)[0]
         locked = value(folder, "locked", min)
         shown = figures(folder).get("lock_shown_us")
-        text = ("locked" if locked >= 1 else "not locked") + (f", shown at {shown[-1]:.2f} us" if shown else "")
+        offset = figures(folder).get("phase_offset_ps")
+        text = ("locked" if locked >= 1 else "not locked") + (f" at {offset[-1]:+.1f} ps" if offset else "") + \
+            (f", shown at {shown[-1]:.2f} us" if shown else "")
         add("wakes, releases and locks", "locked", corner, extracted=text)
     for corner in CORNERS:
         add("control node 200 ns after wake, worst case (mV)", "5", corner,
@@ -167,6 +171,19 @@ def ripple_table(spec):
                   "model, pp (uV)", "model, fundamental (uV)"], rows)
 
 
+def lock_table(spec):
+    rows = []
+    for corner in CORNERS:
+        folder = runs(spec, "lock", corner)[0]
+        target = value(folder, "vctrl_target")
+        nulls = [value(Path(spec) / "ripple" / f"{corner}_vctrl_{vctrl}", "null_phase_ps") for vctrl in VCTRLS]
+        null = float(np.interp(target, [float(vctrl) for vctrl in VCTRLS], nulls))
+        offset = value(folder, "phase_offset_ps", lambda found: found[-1])
+        rows.append([corner, f"{target:.3f}", f"{offset:+.1f}", f"{null:.1f}", f"{offset - null:+.1f}"])
+    return table(["Corner", "lock vctrl (V)", "lock phase offset (ps)", "ripple bench's null (ps)", "difference (ps)"],
+                 rows)
+
+
 def noise_table(noise, spec):
     rows = []
     for corner in CORNERS:
@@ -186,11 +203,24 @@ def section(spec, drawn, noise, label, drawn_label, noise_label):
     lines = [BEGIN, "", f".. Written by tools/datasheet.py from the run folders of {label}, {drawn_label} and "
              f"{noise_label}. Do not edit by hand.", "", "Results", "-------", ""]
     lines += main_table(spec, drawn, label)
-    lines += ["", f"The extracted slope is from {drawn_label}.", "", "Ripple and spur, model beside transistors",
+    lines += ["", f"The extracted slope is from {drawn_label}, a run outside CI. The specification holds the slope "
+              "on the schematic, where every corner meets it. On the drawn core the fast corners miss it near zero "
+              "phase error, where the up side steers 13 to 15 ps after the down side; that repair is open "
+              "(signoff/pending, slope_drawn_fast_corners).", "",
+              "Lock offset beside the null", "---------------------------", "",
+              "The lock bench's static phase offset against the ripple bench's null phase, interpolated between its "
+              f"points at 0.4, 0.55 and 0.7 V to the lock's vctrl ({label}). The null search runs at the "
+              "configuration's reltol of 1e-4 and the lock's tight part at trapezoidal steps, reltol 1e-4 and "
+              "trtol 1 (doc/timing.rst), so each is known to a few ps.", ""]
+    lines += lock_table(spec)
+    lines += ["", "Ripple and spur, model beside transistors",
               "-----------------------------------------", "",
               "The transistors' ripple comes from the ripple bench's 100-cycle run at its null phase error on the "
               "extracted core, and the model's from the model bench, whose parameters come from short runs of the "
-              f"same netlist at the same corner ({label}).", ""]
+              f"same netlist at the same corner ({label}). The spur follows from the fundamental. The model's "
+              "fundamental agrees with the transistors' within 3 dB at most points, but its peak to peak is not "
+              "the transistors', and at ss_hot the ripple bench's own fundamental is not settled at reltol 1e-4 "
+              "(signoff/pending, model_ripple_shape).", ""]
     lines += ripple_table(spec)
     lines += ["", "Noise estimate", "--------------", "",
               "ngspice has no periodic noise analysis, so this is an estimate. The pump's output noise is taken from "
