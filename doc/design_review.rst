@@ -161,7 +161,8 @@ drawn core the cases RV12 to RV15.
        whole run of ec0aba7 took 83.2 minutes and 591 CPU minutes (that of eb21f76 77.5 and 558). With
        the model bench, the sequencer's flow and the lock's tight spans, the whole run of 45f94ff took
        96.5 minutes and 576 CPU minutes, 20 of them in the faults' reruns of the model bench two corners
-       at a time; the model bench now runs its core runs four at a time.
+       at a time. The model bench now runs its core runs four at a time, and the whole run of 7004e72 took
+       69.5 minutes and 483 CPU minutes with the same figures.
      - ``doc/timing.rst``, from the whole CI run.
    * - RV5
      - A deliberate 1.6% narrowing of the NMOS reference copy kept the worst point of each mismatch sample at

@@ -7,6 +7,81 @@ table of each bench's minutes is written by ``tools/run_times.py`` from the run 
 Whole CI run
 ------------
 
+The whole run of commit 7004e72 (``.ci/run`` in a fresh clone with an empty HOME, nothing else on the
+machine, ``/usr/bin/time -v``) took 69.5 minutes from start to exit and 483 CPU minutes, and ended in
+SIGNOFF PASS for both configurations: the macro's spec check 60.4 minutes (3622 s), its faults 5.4
+minutes (325 s), the rest about 3.7 minutes. Every figure that its benches printed equals that of the run
+of 45f94ff below, digit for digit (the logs' ``name = value`` lines compared, ``cpu_minutes`` left out).
+Its only change in the benches is the model bench's four core runs at a time: the sink mirror fault's
+reruns took 2.1 minutes at most each, where they took 7.3. Its spec check ran 13 minutes faster than that
+of 45f94ff on the same runs, and summed 453 minutes of one core over its run folders against 540: the
+same work ran faster on this machine that time, as two whole runs of one design did before (below).
+Minutes of each bench over its run folders, from ``tools/run_times.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, summed
+     - Longest run, minutes
+   * - lock
+     - 5
+     - 172.8
+     - 36.2
+   * - slope
+     - 15
+     - 85.9
+     - 6.8
+   * - wake
+     - 5
+     - 69.2
+     - 14.8
+   * - ripple
+     - 15
+     - 65.5
+     - 5.7
+   * - model (four core runs at a time, so not one core's minutes)
+     - 5
+     - 18.3
+     - 3.9
+   * - range
+     - 5
+     - 10.6
+     - 2.6
+   * - mismatch
+     - 150
+     - 9.6
+     - 0.1
+   * - dump_lead
+     - 1
+     - 7.0
+     - 7.0
+   * - pdown
+     - 2
+     - 6.3
+     - 3.9
+   * - slope_drawn
+     - 1
+     - 6.0
+     - 6.0
+   * - seq_flow
+     - 1
+     - 1.1
+     - 1.1
+   * - seq_bench
+     - 1
+     - 0.4
+     - 0.4
+   * - bufpm
+     - 15
+     - 0.3
+     - 0.0
+   * - seq_reset
+     - 1
+     - 0.0
+     - 0.0
+
 The whole run of commit 45f94ff (``.ci/run`` in a fresh clone with an empty HOME, nothing else on the
 machine, ``/usr/bin/time -v``) took 96.5 minutes from start to exit and 576 CPU minutes, and ended in
 SIGNOFF PASS for both configurations. The build, the unit tests and the drawn core's own configuration

@@ -20,6 +20,53 @@ contain. `make test` signs off two configurations: `signoff/spacp_cp.toml` (the 
 and `signoff/spacp.toml` (the whole macro, kind models, with the drawn core simulated from its extraction). The last line that `signoff run` prints is its verdict, and only
 SIGNOFF PASS is signed off. While a row of `signoff/pending` is open, the verdict is SIGNOFF OPEN.
 
+## Results
+
+The table sums up the datasheet (`doc/datasheet.rst`), which gives every corner and each netlist source.
+Its figures come from the whole CI run of commit 45f94ff (`.ci/run` in a fresh clone with an empty HOME,
+both configurations), at the corners named: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 105 C,
+wcs passives), ff_cold and ff_hot (1.32 V, -40 and 105 C, bcs passives). The macro's benches simulate the
+drawn pump core from its extraction (Magic, capacitance only, with each device's fingers merged by
+`layout/merge_fingers.py`) and the other blocks from their schematics with junction areas. The slope
+benches, whose row the specification holds on the schematic, simulate the schematic core, and one point
+of the slope is also held on the extraction as a row of the project's own.
+
+| Row | Limit | Result | Netlist | Status |
+|---|---|---|---|---|
+| Drawn core: DRC, LVS | clean, match | no violation; devices and 12 ports match | layout | met |
+| Drawn core: buffer phase margin | 55 deg | 67.0 deg at least | extracted | met |
+| Up/down current mismatch, mean +-3 sigma, 30 samples, vctrl 0.4 to 0.7 V | +-4% | -3.57 (ss_hot) to +2.90% | extracted | met |
+| Ripple at lock, vctrl 0.4, 0.55 and 0.7 V | 2 mV | 0.39 to 0.97 mV (ff_hot, 0.7 V) | extracted | met |
+| Reference spur from the model's ripple fundamental, vctrl 0.4, 0.55 and 0.7 V | -55 dBc | -81.3 dBc at worst (ff_hot) | model fitted to the extracted core | met |
+| Model against transistors, net charge per cycle at +-100 ps | 5% | 0.75 to 2.81% (ss_hot) | model, extracted core | met |
+| Slope of charge against phase error, -500 to +500 ps | 10% | 1.9 to 8.6% (ss_hot, 0.7 V) | schematic | met |
+| Same, tt, vctrl 0.55 V (project's own) | 10% | 9.96% | extracted | met |
+| Same, every corner and vctrl, outside CI (`make slope-drawn`, commit f78a003) | 10% | 6.3 to 9.96% at tt and ss; 10.6 to 13.4% at ff_cold and ff_hot | extracted | open |
+| Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | 67.0 deg at least (ff_cold) | extracted | met |
+| Wakes, presets, releases and locks, from a free-running VCO | locked | locked at all five corners, lock shown 3.09 (ff_cold) to 3.68 us (ss_cold) into the run, phase offset +6.4 to +32.5 ps, 1.9 to 5.8 ps after the ripple bench's null | extracted core | met |
+| Active power at lock, tt | 1.0 mW | 0.702 mW | extracted core | met |
+| Control node 200 ns after wake, three cases | 5 mV | 0.27 mV at most (ss_hot) | extracted core | met |
+| Power-down current, ff_hot, ref running, bias pin included | 2 uA | 1.60 uA | extracted core | met |
+| Same, vddd at 1.08 V (project's own) | 2 uA | 1.48 uA | extracted core | met |
+| Detector range, fb 1, 3 and 5 ns either way (project's own) | 50 ps | 4.5 to 13.3 ps (ss_hot) | extracted core | met |
+| Slope at +-500 ps with 4% mismatch either way, ss_hot, 0.7 V (project's own) | 10% | 8.5% | schematic | met |
+| Sequencer bench around the model | 0 failures | 0 | RTL (Icarus) | met |
+| Sequencer reset test, unknown outputs | 0 | 0 | RTL (Icarus) | met |
+| Sequencer through the stock OpenROAD flow, slow and fast corners, 5% derate | no violation, slack >= 0 | 0 violations, setup 1.45 ns, hold 0.14 ns | routed | met |
+
+"extracted core" means the whole macro on transistors with the drawn core from its extraction. In that
+run both configurations ended in SIGNOFF PASS, the planted faults of both were caught, and `.ci/run`
+exited 0 after 96.5 minutes. The whole CI run of commit 7004e72, whose model bench runs its core runs
+four at a time, printed the same figures and exited 0 after 69.5 minutes (`doc/timing.rst`). The open items of the project's own,
+each with its reason, are in `signoff/pending`, which CI prints: the merged mismatch draws, the bias copy
+outside the drawn core, the drawn core's slope at the fast corners, and the shape of the model's ripple.
+The pump's noise, scaled by the overlap duty, is estimated in the datasheet. The crossings of the
+specification's ranges beyond the locked corners are in `doc/crossed_corners.rst`. `doc/lock_tt.png`
+shows vctrl and the edge difference of the lock run at tt of the same CI run (written by
+`tools/plot_lock.py`); the datasheet holds the other plots.
+
+![lock at tt](doc/lock_tt.png)
+
 ## Design
 
 Each side of the pump is a long-channel current device whose drain is shared by two cascodes. The current is
@@ -75,52 +122,6 @@ transistor benches simulate equal to the flow's synthesis and final netlists.
 | vctrl | out | vdda | control voltage, the C2 node of the filter |
 | ready | out | vddd | high once the loop is released |
 | vdda, vddd, vss | supply | | 1.08 to 1.32 V each, one common ground |
-
-## Results
-
-The table sums up the datasheet (`doc/datasheet.rst`), which gives every corner and each netlist source.
-Its figures come from the whole CI run of commit 45f94ff (`.ci/run` in a fresh clone with an empty HOME,
-both configurations), at the corners named: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 105 C,
-wcs passives), ff_cold and ff_hot (1.32 V, -40 and 105 C, bcs passives). The macro's benches simulate the
-drawn pump core from its extraction (Magic, capacitance only, with each device's fingers merged by
-`layout/merge_fingers.py`) and the other blocks from their schematics with junction areas. The slope
-benches, whose row the specification holds on the schematic, simulate the schematic core, and one point
-of the slope is also held on the extraction as a row of the project's own.
-
-| Row | Limit | Result | Netlist | Status |
-|---|---|---|---|---|
-| Drawn core: DRC, LVS | clean, match | no violation; devices and 12 ports match | layout | met |
-| Drawn core: buffer phase margin | 55 deg | 67.0 deg at least | extracted | met |
-| Up/down current mismatch, mean +-3 sigma, 30 samples, vctrl 0.4 to 0.7 V | +-4% | -3.57 (ss_hot) to +2.90% | extracted | met |
-| Ripple at lock, vctrl 0.4, 0.55 and 0.7 V | 2 mV | 0.39 to 0.97 mV (ff_hot, 0.7 V) | extracted | met |
-| Reference spur from the model's ripple fundamental, vctrl 0.4, 0.55 and 0.7 V | -55 dBc | -81.3 dBc at worst (ff_hot) | model fitted to the extracted core | met |
-| Model against transistors, net charge per cycle at +-100 ps | 5% | 0.75 to 2.81% (ss_hot) | model, extracted core | met |
-| Slope of charge against phase error, -500 to +500 ps | 10% | 1.9 to 8.6% (ss_hot, 0.7 V) | schematic | met |
-| Same, tt, vctrl 0.55 V (project's own) | 10% | 9.96% | extracted | met |
-| Same, every corner and vctrl, outside CI (`make slope-drawn`, commit f78a003) | 10% | 6.3 to 9.96% at tt and ss; 10.6 to 13.4% at ff_cold and ff_hot | extracted | open |
-| Buffer phase margin, vctrl 0.4, 0.55 and 0.7 V | 55 deg | 67.0 deg at least (ff_cold) | extracted | met |
-| Wakes, presets, releases and locks, from a free-running VCO | locked | locked at all five corners, lock shown 3.09 (ff_cold) to 3.68 us (ss_cold) into the run, phase offset +6.4 to +32.5 ps, 1.9 to 5.8 ps after the ripple bench's null | extracted core | met |
-| Active power at lock, tt | 1.0 mW | 0.702 mW | extracted core | met |
-| Control node 200 ns after wake, three cases | 5 mV | 0.27 mV at most (ss_hot) | extracted core | met |
-| Power-down current, ff_hot, ref running, bias pin included | 2 uA | 1.60 uA | extracted core | met |
-| Same, vddd at 1.08 V (project's own) | 2 uA | 1.48 uA | extracted core | met |
-| Detector range, fb 1, 3 and 5 ns either way (project's own) | 50 ps | 4.5 to 13.3 ps (ss_hot) | extracted core | met |
-| Slope at +-500 ps with 4% mismatch either way, ss_hot, 0.7 V (project's own) | 10% | 8.5% | schematic | met |
-| Sequencer bench around the model | 0 failures | 0 | RTL (Icarus) | met |
-| Sequencer reset test, unknown outputs | 0 | 0 | RTL (Icarus) | met |
-| Sequencer through the stock OpenROAD flow, slow and fast corners, 5% derate | no violation, slack >= 0 | 0 violations, setup 1.45 ns, hold 0.14 ns | routed | met |
-
-"extracted core" means the whole macro on transistors with the drawn core from its extraction. In that
-run both configurations ended in SIGNOFF PASS, the planted faults of both were caught, and `.ci/run`
-exited 0 after 96.5 minutes (`doc/timing.rst`). The open items of the project's own,
-each with its reason, are in `signoff/pending`, which CI prints: the merged mismatch draws, the bias copy
-outside the drawn core, the drawn core's slope at the fast corners, and the shape of the model's ripple.
-The pump's noise, scaled by the overlap duty, is estimated in the datasheet. The crossings of the
-specification's ranges beyond the locked corners are in `doc/crossed_corners.rst`. `doc/lock_tt.png`
-shows vctrl and the edge difference of the lock run at tt of the same CI run (written by
-`tools/plot_lock.py`); the datasheet holds the other plots.
-
-![lock at tt](doc/lock_tt.png)
 
 ## Files
 
