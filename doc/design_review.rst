@@ -229,8 +229,8 @@ drawn core the cases RV12 to RV15.
        its bench simulates was not built.
      - serious
      - ``demo`` depends on ``extracted``, which builds the layout, the extraction and the merge.
-     - ``make demo`` run to its end in a fresh clone with an empty HOME at commit c9cc919: exit 0 after
-       34.4 minutes, locked at tt with a phase offset of +19.1 ps (README).
+     - ``make demo`` run to its end in a fresh clone with an empty HOME at commits c9cc919 and 099e9a5: exit 0
+       after 34.4 and 40.0 minutes, locked at tt with a phase offset of +19.1 ps (README).
    * - RV13
      - The lock deck's reltol of 1e-3 moved the charge per cycle by 0.7 to 1.2 fC at ss_cold, not
        monotonically in phase, so the closed loop had false equilibria and the static phase offset rested on

@@ -12,8 +12,8 @@ make test    # builds everything from source, runs the unit tests and the whole 
 ```
 
 Both commands install the Python packages they need (requirements.txt) on a fresh machine. `make demo`
-builds the drawn core and its extraction first, and took 34.4 minutes in a fresh clone with an empty HOME
-(commit c9cc919, one core). They use ngspice, Yosys, Icarus Verilog, KLayout (the kit's PCells and DRC),
+builds the drawn core and its extraction first; in a fresh clone with an empty HOME it ran to its end in
+40.0 minutes at commit 099e9a5 and in 34.4 minutes at commit c9cc919 (one core, the same lock at +19.1 ps). They use ngspice, Yosys, Icarus Verilog, KLayout (the kit's PCells and DRC),
 Magic and Netgen (extraction and LVS), OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP
 SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not
 contain. `make test` signs off two configurations: `signoff/spacp_cp.toml` (the drawn pump core, kind analog)
