@@ -535,3 +535,16 @@ Two layout builds at once
    preprocessed module under a fixed name in the temporary folder, loads it and removes it, so two
    klayout runs at once race on one file. Each klayout run of the layout script now has a temporary
    folder of its own; two builds from empty PCell caches, started together, both ended with exit 0.
+
+Datasheet generator blind to aligned measure lines
+   The first pass of ``tools/datasheet.py`` over the whole run of 45f94ff stopped with "pdown/ff_hot prints
+   no current_ua": ngspice prints a ``.meas`` result padded to a column (``current_ua          =  1.6e+00``),
+   and the generator took only ``name = value`` with single spaces. It now takes any spaces around the
+   sign, still refuses a line with text after the value (a windowed measure's ``from= to=``), and a unit
+   test holds both cases. It failed loudly, so no figure in the datasheet came from the old pattern.
+
+Faults' reruns on idle cores
+   In the whole run of 45f94ff the sink mirror fault reran the model bench at five corners, two at a time
+   as signoff runs a fault's rows, one ngspice each, and the faults' phase took 20 minutes of a 96.5-minute
+   run with six cores idle. The model bench now runs its 21 core runs four at a time; the run of 7004e72
+   printed the same figures and its faults took 5.4 minutes (``doc/timing.rst``).
