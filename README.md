@@ -78,8 +78,8 @@ diode drop away, driven by a phase splitter that is the same on both sides, so t
 same time and their gate charge returns to the bias nets instead of moving them.
 
 The detector's flip-flops hold a pulse until the reset, so it detects frequency over a full period either
-way. The reset overlap is 254 to 494 ps over the corners, long enough for both sides to steer fully near
-zero phase error.
+way. The reset overlap is 254 to 494 ps over the corners (`signoff sim` of the range bench, in the design
+notes on the detector), long enough for both sides to steer fully near zero phase error.
 
 The reference spur is read from a real-number SystemVerilog model of the detector, pump and filter
 (`model/spacp_model.sv`, described in `doc/model.rst`). At each corner the model bench fits it from short
