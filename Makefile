@@ -64,8 +64,10 @@ doc/spacp_cp_layout.png: $(LAYOUT_GDS) layout/plot.py tools/titled_png.py
 # the main job: the whole macro wakes and locks at tt
 demo: setup seq extracted
 	signoff sim signoff/spacp.toml lock --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/spacp.sim.lock/spec/lock/tt doc/lock_tt.png \
+	mkdir -p build/demo
+	$(PYTHON) tools/plot_lock.py build/signoff/spacp.sim.lock/spec/lock/tt build/demo/lock_tt.png \
 		--title "spacp wake-up and lock at tt, extracted core, make demo at $$(git rev-parse --short HEAD)"
+	@echo "demo: plot written to build/demo/lock_tt.png"
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,7 @@ is the ripple on the control node at lock, because that ripple sets the referenc
 and wakes on its own sequence.
 
 ```
-make demo    # the whole macro wakes from power-down and locks a bench VCO at tt; writes doc/lock_tt.png
+make demo    # the whole macro wakes from power-down and locks a bench VCO at tt; plots it in build/demo/lock_tt.png
 make test    # builds everything from source, runs the unit tests and the whole sign-off
 ```
 
