@@ -15,9 +15,11 @@ Using the macro
 The chip feeds ref with the 156.25 MHz reference and fb with the VCO divided by 64, both as CMOS clocks
 on vddd, and connects vctrl to the VCO's control input (200 fF of load is assumed). A 10 uA bias current
 goes into ibias from a source that can stand 0.5 V at the pin. While pd is high the macro draws almost
-nothing, the detector is cleared and the pin ibias is opened. When pd falls, the sequencer brings up the
-bias, the buffer and the filter presets in turn and releases the loop 48 reference cycles later, and
-ready rises. The chip's lock detector should start after ready.
+nothing, the detector is cleared and the pin ibias is opened. pd must be high while vdda and vddd come
+up, because the sequencer has no power-on reset and only pd clears it. A sequencer that powers up with pd
+low can fail to release the loop, or release it with the buffer off. When pd falls, the sequencer brings
+up the bias, the buffer and the filter presets in turn and releases the loop 48 reference cycles later,
+and ready rises. The chip's lock detector should start after ready.
 
 Pins
 ----
@@ -41,7 +43,7 @@ Pins
    * - pd
      - in
      - vddd
-     - power-down, active high, asynchronous
+     - power-down, active high, asynchronous, held high while the supplies come up
    * - ibias
      - in
      - vdda
@@ -126,11 +128,11 @@ Loop
 Wake-up sequence
 ----------------
 
-Wake-up runs on ref, and every step waits for the one before it. While pd is high a plain gate blocks
-ref at the sequencer's input. When pd falls, a two-stage synchroniser releases the sequencer, so a short
-clock edge at the fall of pd is harmless. Cycles are counted in rising ref edges after pd falls. When pd
-falls while ref is high, the rest of that high phase counts as an edge, and every step comes one edge
-earlier.
+Wake-up runs on ref from the state that pd sets, and every step waits for the one before it. While pd is
+high a plain gate blocks ref at the sequencer's input. When pd falls, a two-stage synchroniser releases
+the sequencer, so a short clock edge at the fall of pd is harmless. Cycles are counted in rising ref
+edges after pd falls. When pd falls while ref is high, the rest of that high phase counts as an edge, and
+every step comes one edge earlier.
 
 .. list-table::
    :header-rows: 1

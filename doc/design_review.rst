@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working from the requirements
 and the plan alone. Each row below is a failing case they showed, what the design does about it, and the
 sign-off run or test that covers it. Benches are named as in ``signoff/spacp.toml``. A later review of the
-plan added the cases R1 to R3, a review of the landed design the cases RV1 to RV11, and a review of the
-drawn core the cases RV12 to RV15.
+plan added the cases R1 to R3, a review of the landed design the cases RV1 to RV11, a review of the
+drawn core the cases RV12 to RV15, and a study of the sequencer's start states the case RV16.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +258,9 @@ drawn core the cases RV12 to RV15.
      - None. It costs acquisition time only, because at lock both sides steer together. Recorded in the
        design notes beside the dump-lead case.
      - ``dump_lead`` holds the case that matters at lock.
+   * - RV16
+     - Powered up with pd low, the sequencer, having no power-on reset, can stay unreleased or release the
+       loop with the buffer off.
+     - serious
+     - None in the circuit: the datasheet and README require pd high at power-up.
+     - None: benches raise pd first.

@@ -117,7 +117,7 @@ transistor benches simulate equal to the flow's synthesis and final netlists.
 |---|---|---|---|
 | ref | in | vddd | reference clock, 156.25 MHz |
 | fb | in | vddd | divided VCO clock |
-| pd | in | vddd | power-down, active high, asynchronous |
+| pd | in | vddd | power-down, active high, asynchronous, held high while the supplies come up |
 | ibias | in | vdda | 10 uA bias current, opened inside the macro in power-down |
 | vctrl | out | vdda | control voltage, the C2 node of the filter |
 | ready | out | vddd | high once the loop is released |
